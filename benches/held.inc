@@ -1,0 +1,76 @@
+* both integrators held in one phase, for ac and noise benches
+.param hold=0 qhold=1 acref=0 acvdd=0
+
+* a shunt of 1e10 ohm on every node helps the operating point converge; it is negligible
+* at the loop crossovers and above the band edge
+.option rshunt=1e10
+
+vsup vsupply 0 dc {vdd} ac {acvdd}
+rsup vsupply vdd 1
+vgnd vss 0 0
+
+* references carry the signal ac in antiphase
+vrp vrp_src 0 dc {vrefp} ac {acref/2}
+rrp vrp_src vrefp 50
+vrn vrn_src 0 dc {vrefn} ac {-acref/2}
+rrn vrn_src vrefn 50
+vcm vcm_src 0 dc {vcm}
+rcm vcm_src vcm 50
+vip vip_src 0 dc {vcm}
+rip vip_src vinp 500
+vin vin_src 0 dc {vcm}
+rin vin_src vinn 500
+iref vdd iref dc 10u
+rref vdd iref 10meg
+
+* clock held high (p1) or low (p2); v held by bench logic
+vclk clk_src 0 dc {hold*vdd}
+rclk clk_src clk 50
+vq q_src 0 dc {qhold*vdd}
+rq q_src q 50
+vqb qb_src 0 dc {(1 - qhold)*vdd}
+rqb qb_src qb 50
+vcompclk compclk 0 dc 0
+
+xbias vdd vss iref vrefp vcm nbias pcas pbias nbias2 vcmi bias
+xclock vdd vss clk p1 p1b p1d p1db p2 p2b p2d p2db clockgen
+xsc1 vdd vss vinp vinn vrefp vrefn vcm vcmi s1p s1n x1p x1n q qb p1 p1b p1d p1db p2 p2b p2d p2db sc1
+xota1 vdd vss s1n s1p x1p x1n vcm nbias pcas pbias nbias2 p1 p1b p2 p2b ota1
+xsc2 vdd vss x1p x1n vrefp vrefn vcm vcmi s2p s2n x2p x2n q qb p1 p1b p1d p1db p2 p2b p2d p2db sc2
+xota2 vdd vss s2n s2p x2p x2n vcm nbias pcas pbias nbias2 p1 p1b p2 p2b ota2
+* the comparator is held in reset, and its output latch is tipped one way so that the operating point
+* search has no metastable solution to find
+xcomp vdd vss x2p x2n compclk qcomp qcompb comparator
+rqcomp qcomp vdd 1meg
+rqcompb qcompb vss 1meg
+
+xw1 x1p vss cparasitic c=20f
+xw2 x1n vss cparasitic c=20f
+xw3 x2p vss cparasitic c=10f
+xw4 x2n vss cparasitic c=10f
+
+* dc paths for nodes that only capacitors and open switches touch, open above 1 Hz
+* each summing node holds vcmi plus half the output difference, so the dc loop closes differentially
+* only; tying its common mode to the output's would add a positive common-mode loop
+esum1p dsum1p msum1p vcmi 0 1
+esum1p_d msum1p 0 x1p x1n 0.5
+lsum1p dsum1p s1p 1e12
+esum1n dsum1n msum1n vcmi 0 1
+esum1n_d msum1n 0 x1n x1p 0.5
+lsum1n dsum1n s1n 1e12
+esum2p dsum2p msum2p vcmi 0 1
+esum2p_d msum2p 0 x2p x2n 0.5
+lsum2p dsum2p s2p 1e12
+esum2n dsum2n msum2n vcmi 0 1
+esum2n_d msum2n 0 x2n x2p 0.5
+lsum2n dsum2n s2n 1e12
+
+* each cmfb control node holds nbias2 plus the output common-mode error
+ecmfb1 dcmfb1 mcmfb1 nbias2 vcm 1
+ecmfb1_p mcmfb1 mcmfb1p x1p 0 0.5
+ecmfb1_n mcmfb1p 0 x1n 0 0.5
+lcmfb1 dcmfb1 xota1.cmfb 1e12
+ecmfb2 dcmfb2 mcmfb2 nbias2 vcm 1
+ecmfb2_p mcmfb2 mcmfb2p x2p 0 0.5
+ecmfb2_n mcmfb2p 0 x2n 0 0.5
+lcmfb2 dcmfb2 xota2.cmfb 1e12

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design work, by reading and hand arithmetic, and later by a second reading of the
+plan against the requirements. The table keeps each failing case, its severity, the fix (or the reason for
+none) and the test or run that covers it. Bench and row names are those of ``signoff/modulator.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 33 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CMFB steering the first-stage sinks: two inversions make the common-mode loop positive, and both
+       OTAs latch at a rail after the supply ramp.
+     - serious
+     - The switched-capacitor CMFB steers the second-stage sinks (one inversion); a local loop steers part of
+       the first-stage loads. The loop benches read a positive loop as a negative margin (tests in
+       ``tests/test_loopgain.py``).
+     - ota1_cm_pm, ota2_cm_pm, startup
+   * - R2
+     - Summing and CMFB sense nodes have no dc operating point in the AC benches; open-loop inputs biased at
+       vcm instead of vcmi.
+     - serious
+     - ``benches/held.inc`` gives each such node an inductor to the voltage it holds in operation: each
+       summing node vcmi plus half the output difference, each CMFB node nbias2 plus the output common-mode
+       error. The held operating point was compared once with a transient: at tt in p2 the op gives output
+       common modes of 0.6096 V (OTA1) and 0.6132 V (OTA2); mod_dc at tt, din = 0.5, gives 0.6100 V and
+       0.6134 V at the end of p2.
+     - ota1_gain, ota2_gain, ota1_pm, ota1_psrr, noise
+   * - R3
+     - Short-channel transmission gates are off near 0.6 V at ss_cold and 1.08 V.
+     - serious
+     - Every switch sized from the on-resistance sweep ``benches/switch_ron.sp`` (``make ron``). At ss_cold the
+       worst sc1 path is 2.12 kOhm (budget 5 kOhm) and the sc2 path 3.68 kOhm; vrefp passes a PMOS alone
+       (401 Ohm), vrefn an NMOS alone (471 Ohm). The signal and vcm gates are L = 0.3 um transmission gates, not
+       long-channel ones (see ``doc/failures.rst``). The top-plate PMOS needs vcmi of 0.65 V or more.
+     - switch_ron (schematic, ss_cold), density and startup at ss_cold
+   * - R4
+     - With a1 = a2 = 1/2, x1 swings beyond the OTA range.
+     - serious
+     - a1 = 1/4 (Cs1 = 2 pF, Ci1 = 8 pF), integrator 2 with Cs2x = 0.5 pF, Cs2d = 0.25 pF and Ci2 = 1 pF.
+     - tracking_tt at +-0.75; the model's swing histogram is not built yet
+   * - R5
+     - A PMOS input pair of 40 um2 makes OTA1 flicker noise three times its budget.
+     - serious
+     - NMOS input pair of 100 um2 a device (25/4 um). The load-to-input gm ratio is 0.53 at tt against 0.5
+       in the plan; not changed, as the in-band noise term reads 8.0 uV at tt.
+     - noise (stretch); sndr is not built yet
+   * - R6
+     - Settling misses 100 ns at ss_hot with the plan's first budget.
+     - serious
+     - OTA1 budgeted at ss_hot; the settle bench reads 59.7 ns there.
+     - ota1_settle at every corner
+   * - R7
+     - The cascode's finite gm puts a zero and a complex pair near the crossover.
+     - serious
+     - Wide short cascode over a long input pair; gm ratio 1.88 at tt and 1.98 at ss_hot, just under the
+       rule of 2. Not changed further, since the differential margin reads 76 to 91 degrees.
+     - ota1_pm, ota2_pm
+   * - R8
+     - The agreement run counts start-up cycles.
+     - serious
+     - mod_dc runs 320 cycles from the supply ramp and counts cycles 64 to 319; the agree bench is not built
+       yet and will use the same window.
+     - model_agreement (pending)
+   * - R9
+     - Quantisation noise low in the budget.
+     - moderate
+     - Cs1 = 2 pF, as built in sc1.
+     - sndr (pending)
+   * - R10
+     - The sinc3 output wraps at positive full scale.
+     - moderate
+     - The decimator takes the bitstream as 0 and 1 and gives a 22-bit unsigned output; not built yet.
+     - sinc3_bench (pending)
+   * - S1
+     - The local common-mode loop of each OTA had no stability figure, and could ring at 30 degrees.
+     - serious
+     - The loop benches break the CMFB loop and the local loop as well as the differential loop, by Tian's
+       injection at the gates each loop drives, in both phases; cm_pm_deg is the worst of the two loops.
+     - ota1_cm_pm, ota2_cm_pm
+   * - S2
+     - vcmi from an absolute rppd value falls to 0.63 V at ss_cold with rppd 10 % low, starving the tail
+       and the top-plate switches.
+     - serious
+     - vcmi comes from an rppd divider between vrefp and vcm (vcm + (vrefp - vcm)/3), a resistor ratio; it is
+       0.700 V at every corner.
+     - density and startup at every corner; the crossing runs are not run yet
+   * - S3
+     - The model's supply spur, taken from matched halves, has no mismatch in it and would pass a sample
+       that misses the PSRR row by 10 dB.
+     - serious
+     - Not built yet: the model will take Hvdd from the worst sample of a fixed-seed mismatch run at the
+       ripple frequency; the rule is on the pending list.
+     - supply_spur (stretch, pending with the model)

@@ -1,0 +1,71 @@
+# tiadeltasigma
+
+tiadeltasigma is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on
+IHP SG13G2 for a pressure and humidity sensor chip. It digitises a 10 kHz band at 2.56 MHz (OSR 128) from a
+1.2 V analog rail (1.08 to 1.32 V, -40 to 85 C) shared with noisy logic, so rejection of that rail is its
+main figure. Both integrator OTAs use common-gate (cascode) compensation: each Cc returns through the source
+of the first stage's PMOS cascode, which removes the right-half-plane zero of Miller compensation and keeps
+the rail's path to the output behind a low impedance.
+
+The loop is a Boser-Wooley modulator with two delaying integrators, a1 = 1/4, c2 = 1/2 and a2 = 1/4, so
+V = z^-2 U + (1 - z^-1)^2 E. The input is u = (vinp - vinn)/0.6 V against a +-0.6 V differential reference
+around 0.6 V, and the density of the bitstream is u.
+
+```
+                 +-----------------+        +-----------------+
+ vinp, vinn ---->| sc1: Cs1, Ci1,  |  x1    | sc2: Cs2x, Cs2d |  x2     +-------------+
+                 |  one-bit DAC    |------->|  Ci2, DAC       |-------->| comparator  |---+--> dout
+ vrefp, vrefn -->|  OTA1           |        |  OTA2           |         | StrongARM + |   |
+ vcm ----------->+-----------------+        +-----------------+         | SR latch    |   |
+                        ^  ^                        ^  ^                +-------------+   |
+                        |  +---------- v (q, qb) ---|--+------------------------------------+
+                        |                           |
+ clk --> clockgen: p1 p1d p2 p2d and complements ---+---> every switch, the CMFB, the comparator
+ iref --> bias: nbias pcas pbias nbias2, and vcmi from vrefp and vcm ---> both OTAs, the top plates
+```
+
+## Blocks
+
+Each leaf block is one hand-written SPICE subcircuit in `cells/`, with sg13_lv devices, cap_cmim capacitors
+and rppd resistors. `cells/modulator.spice` is the top; the benches include it.
+
+| cell | ports | contents |
+|---|---|---|
+| ota1, ota2 | vdd vss inp inn outp outn vcm nbias pcas pbias nbias2 p1 p1b p2 p2b | NMOS input pair, PMOS cascoded loads, PMOS common-source outputs with cascoded NMOS sinks, Cc to the cascode sources, switched-capacitor CMFB on the sinks, local common-mode loop on the first-stage loads |
+| comparator | vdd vss inp inn clk q qb | StrongARM latch, buffered into a NAND set-reset latch; no static current |
+| clockgen | vdd vss clk p1 p1b p1d p1db p2 p2b p2d p2db | cross-coupled NAND non-overlap generator with delayed phases |
+| sc1 | vdd vss vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn q qb p1 p1b p1d p1db p2 p2b p2d p2db | Cs1 = 2 pF and Ci1 = 8 pF a side, bottom-plate switches, one-bit DAC |
+| sc2 | as sc1, its inputs on x1 | Cs2x = 0.5 pF, Cs2d = 0.25 pF and Ci2 = 1 pF a side |
+| bias | vdd vss iref vrefp vcm nbias pcas pbias nbias2 vcmi | cascode mirror from the 10 uA bench current; vcmi from an rppd divider between vrefp and vcm |
+| modulator | vdd vss vinp vinn vrefp vrefn vcm clk iref dout | the top |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice and the
+IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that every failing item is on the list of open items in `signoff/pending`.
+
+Run the modulator at the typical corner on a DC input and print its density (`din` is the input as a share
+of full scale):
+
+    make run DIN=0.3
+
+Run the tests, which are the project's own measurement tests and the whole sign-off on every configuration:
+
+    make check
+
+`make ron` prints the switch on-resistances at ss_cold.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `cells/` | the blocks as SPICE subcircuits |
+| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`) |
+| `signoff/` | the configuration, the locked limits and the list of open items |
+| `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
+| `doc/` | the design review table and the notes on design failures |
