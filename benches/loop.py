@@ -1,9 +1,4 @@
-"""Loop benches: phase margins of an OTA's loops in an integrator held in each phase, by Tian's injection.
-
-usage: loop.py TEMPLATE INSTANCE CELL LOOP [LOOP ...]
-LOOP is NAME=+net[,-net]: the nets whose gates are split, with the sign of each side's injection. The loop
-named dm is printed as pm_deg; the worst of the others as cm_pm_deg.
-"""
+"""Phase margins of an OTA's loops in the integrators held in each phase, by Tian's injection."""
 
 import os
 import re
@@ -18,7 +13,7 @@ PHASES = {"p1": 1, "p2": 0}
 
 # the operating point of the probed circuit is found by gmin and source stepping, which fails now and then; a
 # failed run is tried again with another shunt or gmin, none of which moves a loop near its crossover
-RETRIES = ["", ".option rshunt=1e9", ".option gmin=1e-10", ".option rshunt=1e11", ".option rshunt=1e9 gmin=1e-10"]
+RETRIES = ["", ".option rshunt=1e9", ".option gmin=1e-10", ".option rshunt=1e11", ".option rshunt=1e9 gmin=1e-10", ".option rshunt=1e12"]
 
 
 def nodes_of(template, instance, cell, netlist):
@@ -32,6 +27,7 @@ def nodes_of(template, instance, cell, netlist):
 
 
 def parse_loop(text):
+    """NAME=+net[,-net]: the nets whose gates are split, and the sign of each side's injection."""
     name, _, sides = text.partition("=")
     found = []
     for word in sides.split(","):

@@ -36,7 +36,9 @@ Operating points of the held benches
 The held-phase benches often failed to find an operating point (gmin, source stepping and the transient
 fallback all failed). The comparator's set-reset latch, held with both inputs high, has a metastable dc
 solution. Its outputs are now tipped one way through 1 MOhm in the benches, and every node has a 1e10 Ohm
-shunt. The loop bench retries a failed run with another shunt or gmin, and says so in its log.
+shunt. The loop bench and `benches/retry.py`, which runs the psrr, noise and open-loop decks, try a failed
+run again with another shunt or gmin, and say so in the log. One psrr sample (ss_cold, sample 27) still
+finds no operating point.
 
 Comparator latch flip and time-step failures in mod_dc
 ------------------------------------------------------
@@ -64,3 +66,11 @@ Capacitively coupled common-mode loops
 In a held phase the switched-capacitor CMFB reaches its sink gates only through capacitors, so its return
 ratio rises from dc, and at ff_cold it was 0.88 at 10 Hz. The sign and magnitude of a return ratio are now
 read where it peaks, which is 10 Hz for the differential loop and mid-band for the common-mode loops.
+
+OTA2 common-mode margin at ff_cold
+----------------------------------
+The ota2_loop bench reads 44.87 degrees for OTA2's local common-mode loop in p1 at ff_cold, against the 45 of
+the ota2_cm_pm row; OTA1 reads 46.75 degrees there. A capacitor from the steering node to vdd (0.2 pF, then
+0.5 pF) or to vss (0.2 pF) slowed the local loop but took the CMFB loop's margin down to 44.9, 38.5 and 44.95
+degrees, so none was kept. The row stays open. The next attempt is a lower local-loop gain (fewer steered load
+fingers) with the CMFB divider capacitor retuned.

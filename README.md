@@ -41,7 +41,31 @@ and rppd resistors. `cells/modulator.spice` is the top; the benches include it.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (no block is drawn or extracted yet), from the worst corner of
+the locked corners (tt; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C). The rows and their limits
+are the specification's. Unless noted, the run is `signoff run signoff/modulator.toml`.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| OTA1 differential PSRR at 1 MHz, worst of 30 mismatch samples | at least 40 dB | 55.98 dB | ss_hot, one sample | open: one ss_cold sample finds no operating point |
+| OTA1 phase margin, worse phase | at least 60 deg | 76.2 deg | ff_cold, p1 | met on the schematic |
+| OTA1 step settling to 0.1 % | at most 100 ns | 59.7 ns | ss_hot | met on the schematic |
+| OTA1 DC gain | at least 60 dB | 65.1 dB | ss_hot | met on the schematic |
+| OTA2 DC gain | at least 60 dB | 65.9 dB | ss_hot | met on the schematic |
+| OTA1 common-mode loop margin (CMFB and local loop) | at least 45 deg | 46.8 deg | ff_cold, local loop, p1 | met on the schematic |
+| OTA2 phase margin | at least 45 deg | 80.6 deg | ff_cold, p1 | met on the schematic |
+| OTA2 common-mode loop margin | at least 45 deg | 44.87 deg | ff_cold, local loop, p1 | missed, open |
+| density error at +-0.5 of full scale, 256 cycles | at most 0.04 | 0 | every corner | met on the schematic |
+| density error at -0.75, 0 and +0.75, tt | at most 0.04 | 0 | tt | met on the schematic |
+| start-up | at most 20 us | 5.59 us | ss_cold | met on the schematic |
+| power at tt | at most 0.6 mW | 0.315 mW | tt | met on the schematic |
+| in-band noise, an estimate from .noise (stretch) | at most 15 uV | 17.7 uV | ss_hot | missed (stretch, gates nothing) |
+| SNDR, model agreement, supply spur, sinc3, flow | | | | not built, open |
+
+The noise estimate comes from `signoff sim signoff/modulator.toml noise` at each corner: 13.1 uV at ss_cold,
+15.2 uV at ff_cold, 16.7 uV at tt and 17.7 uV at ss_hot, of which 14.6 uV at tt is the sampled (kT/C-like)
+part. The PSRR figures come from `signoff sim signoff/modulator.toml psrr`, 30 fixed-seed mismatch samples at
+each corner; without mismatch the PSRR is 69 dB at tt, set by the held DAC state, which is not symmetric.
 
 ## Use
 
@@ -65,7 +89,7 @@ Run the tests, which are the project's own measurement tests and the whole sign-
 | folder | contents |
 |---|---|
 | `cells/` | the blocks as SPICE subcircuits |
-| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`) |
+| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `retry.py`) |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
 | `doc/` | the design review table and the notes on design failures |
