@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work, by reading and hand arithmetic, and later by a second reading of the
 plan against the requirements. The table keeps each failing case, its severity, the fix (or the reason for
-none) and the test or run that covers it. Bench and row names are those of ``signoff/modulator.toml``.
+none) and the test or run that covers it. Bench and row names are those of ``signoff/modulator.toml``. Every
+figure in the table is from a schematic simulation, by ``signoff run signoff/modulator.toml`` or by
+``signoff sim signoff/modulator.toml BENCH`` for the bench it names; the gm ratios are from the OTA operating
+points of the same schematics.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. The runs named are schematic simulations.
+Each note gives what failed, its cause and the fix. Every figure is from a schematic simulation: the bench
+named, run by ``signoff sim signoff/modulator.toml BENCH`` at the corner given, or a scratch deck of the same
+schematics where the note says so.
 
 Comparator hysteresis from the set-reset latch
 ----------------------------------------------
@@ -19,7 +21,7 @@ ota1_ol and ota2_ol benches read 65.1 and 65.9 dB at ss_hot.
 Long-channel transmission gates
 -------------------------------
 The plan made the signal and vcm switches long-channel transmission gates, whose thresholds are lower in this
-kit (0.24 V and -0.42 V at L = 10 um, ss_cold). Their resistance per gate area is far worse, though: a 10/10 um
+kit (0.24 V and -0.42 V at L = 10 um, ss_cold, from a scratch sweep). Their resistance per gate area is far worse, though: a 10/10 um
 gate is about 17 kOhm at ss_cold, so the 5 kOhm path of sc1 would have needed tens of pF of gate. The
 resistance-area product is lowest at L = 0.2 to 0.3 um, and the transmission gates use L = 0.3 um. The
 switch_ron bench reads a 2.1 kOhm path for sc1 and 3.7 kOhm for sc2 at ss_cold.
@@ -44,7 +46,8 @@ Comparator latch flip and time-step failures in mod_dc
 ------------------------------------------------------
 With reltol = 1e-3 the whole-modulator run stopped with "timestep too small" at p1 edges, at times that
 moved with every other setting. A raised charge tolerance let the comparator latch flip between two time
-points, which a run at reltol = 1e-4 with 0.05 ns steps showed to be numerical. The bench now runs gear
+points, which a scratch run of the clock generator and comparator at reltol = 1e-4 with 0.05 ns steps showed
+to be numerical. The bench now runs gear
 integration at reltol = 3e-4 with a 5 ns step limit.
 
 Start-up read through switching glitches
