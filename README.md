@@ -82,6 +82,10 @@ Run the tests, which are the project's own measurement tests and the whole sign-
 
     make check
 
+A whole `make check` takes about an hour on 8 cores, most of it the eleven 320-cycle runs of mod_dc. The
+sign-off also plants one circuit fault, `tests/faults/input_pair_default_length.patch`, in a copy of the
+project, and the ota1_gain row must fail with it.
+
 `make ron` prints the switch on-resistances at ss_cold.
 
 ## Layout of the project
