@@ -94,8 +94,9 @@ ROWS = [
     ("nmos", [name + "n" for name in SWITCHES]),
     ("pmos", [name + "p" for name in SWITCHES]),
     ("pmos", ["dummy", *interleave("cas_p", "cas_n", 16), "dummy"]),
-    ("pmos", ["dummy", "mir", "load_p", "load_n", "trim_p", "trim_n", "load_p", "load_n", "trim_n", "trim_p",
-              "load_n", "load_p", "diode", "dummy"]),
+    # three units a load leave no common centroid in one row without the middle dummy
+    ("pmos", ["dummy", "mir", "load_p", "load_n", "trim_p", "trim_n", "load_n", "dummy", "load_p", "trim_n", "trim_p",
+              "load_p", "load_n", "diode", "dummy"]),
     ("pmos", ["dummy", *interleave("drv_p", "drv_n", 10)[:10], "ref", *interleave("drv_p", "drv_n", 10)[10:], "dummy"]),
     ("res", ["rmir", "rload_p", "rtrim_p", "rtrim_n", "rload_n", "rdiode"]),
 ]
