@@ -3,7 +3,7 @@ CONFIG := signoff/modulator.toml
 DIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: check test signoff run ron pending clean
+.PHONY: check test signoff run ron pending crossings clean
 
 check: test pending signoff
 
@@ -22,6 +22,21 @@ run:
 
 ron:
 	signoff sim $(CONFIG) switch_ron --corner ss_cold
+
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSINGS := x_slow_cold x_fast_hot_low x_slow_bcs x_fast_wcs
+CROSSING_BENCHES := ota1_ol ota2_ol ota1_loop ota2_loop settle noise psrr switch_ron
+JOBS ?= 4
+
+# every bench at every crossing, one ngspice thread each; a failed run is listed and fails the target
+crossings:
+	@mkdir -p build/crossings && rm -f build/crossings/failed.txt
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 -j 1 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1: FAILED" >> build/crossings/failed.txt'
+	@cat build/crossings/*.log | grep -v '^Not a sign-off' | sort > build/crossings/figures.txt
+	@cat build/crossings/figures.txt
+	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; rm build/crossings/failed.txt; exit 1; fi
 
 clean:
 	rm -rf build

@@ -77,3 +77,20 @@ the ota2_cm_pm row; OTA1 reads 46.75 degrees there. A capacitor from the steerin
 0.5 pF) or to vss (0.2 pF) slowed the local loop but took the CMFB loop's margin down to 44.9, 38.5 and 44.95
 degrees, so none was kept. The row stays open. The next attempt is a lower local-loop gain (fewer steered load
 fingers) with the CMFB divider capacitor retuned.
+
+PSRR operating point at ss_cold
+-------------------------------
+Mismatch sample 27 at ss_cold found no operating point in the held-phase AC bench with any shunt or gmin, so a
+retry ladder measured different samples with different circuits. A transient of that sample from the supply
+ramp with the real clock (``benches/psrr.sp``) settles to one state: x1 common mode 0.624 V and 1.3 mV
+differential, with 68.88 dB, so the circuit has no second state there and the failure was the solver's. The
+bench now reaches the integrating phase from the ramp with six clock cycles, holds it, and reads the 1 MHz tone
+on the rail and on the references by a least-squares fit over whole periods, the same way for every sample.
+At tt it reads 69.20 dB at reltol = 3e-4 and at 1e-5.
+
+PSRR and the held x1 level
+--------------------------
+A first version of the transient bench held x1 at 0.15 V differential and read 59 to 62 dB, against 69 dB
+with x1 near zero, because the supply gain rises with the output's offset from its common mode. The
+comparator decisions in the bench now alternate and end so that x1 is held near zero, which is the integrator
+state around which the row is defined.
