@@ -92,5 +92,5 @@ PSRR and the held x1 level
 --------------------------
 A first version of the transient bench held x1 at 0.15 V differential and read 59 to 62 dB, against 69 dB
 with x1 near zero, because the supply gain rises with the output's offset from its common mode. The
-comparator decisions in the bench now alternate and end so that x1 is held near zero, which is the integrator
-state around which the row is defined.
+comparator decisions in the bench now alternate and end so that x1 is held near zero, the mid-scale state of
+the old AC bench. The lower figure away from mid-scale is not a row and is not measured by CI.
