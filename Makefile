@@ -40,3 +40,8 @@ crossings:
 
 clean:
 	rm -rf build
+
+.PHONY: layout
+layout:
+	$${PYTHON_EXE:-python3} layout/ota1.py build/layout/ota1.gds
+	$${PYTHON_EXE:-python3} layout/rules.py build/layout/ota1.gds

@@ -71,6 +71,9 @@ CAP = {
 
 PORTS = "vdd vss inp inn outp outn vcm nbias pcas pbias nbias2 p1 p1b p2 p2b".split()
 
+# inner nets that benches probe by name: labelled too, so an extraction that fails to match still keeps them
+PROBED = ["cmfb", "ploc"]
+
 
 def interleave(first, second, count):
     # abba repeated: a common centroid in one row for an even count of each
@@ -332,7 +335,7 @@ def risers(block):
 
 def labels(block):
     layer = block.layout.layer(*L["m4pin"])
-    for net in PORTS:
+    for net in PORTS + PROBED:
         riser = block.riser_x[net]
         _, high, _ = block.ends[net]
         block.box("m4pin", riser - 0.15, high - 0.6, riser + 0.15, high + 0.15)
