@@ -82,8 +82,9 @@ PSRR operating point at ss_cold
 -------------------------------
 Mismatch sample 27 at ss_cold found no operating point in the held-phase AC bench with any shunt or gmin, so a
 retry ladder measured different samples with different circuits. A transient of that sample from the supply
-ramp with the real clock (``benches/psrr.sp``) settles to one state: x1 common mode 0.624 V and 1.3 mV
-differential, with 68.88 dB, so the circuit has no second state there and the failure was the solver's. The
+ramp with the real clock (``benches/psrr.sp``) settles to one state: x1 common mode 0.628 V and 1.4 mV
+differential, with 61.6 dB (``signoff sim signoff/modulator.toml psrr --samples 30``, schematic), so the circuit
+has no second state there and the failure was the solver's. The
 bench now reaches the integrating phase from the ramp with six clock cycles, holds it, and reads the 1 MHz tone
 on the rail and on the references by a least-squares fit over whole periods, the same way for every sample.
 At tt it reads 69.20 dB at reltol = 3e-4 and at 1e-5.
