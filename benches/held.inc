@@ -1,11 +1,15 @@
 * both integrators held in one phase, for ac and noise benches
 .param hold=0 qhold=1 acref=0 acvdd=0
+.param tper={1/fclk} t0=1.5u tq=5n
+.option method=gear reltol=3e-4 abstol=1e-12 vntol=1e-7
 
 * a shunt of 1e10 ohm on every node helps the operating point converge; it is negligible
 * at the loop crossovers and above the band edge
 .option rshunt=1e10
 
-vsup vsupply 0 dc {vdd} ac {acvdd}
+* each source has its held value as dc and a transient from the supply ramp, which the operating-point
+* run follows to reach the held phase with the real clock
+vsup vsupply 0 dc {vdd} ac {acvdd} pwl(0 0 1u {vdd})
 rsup vsupply vdd 1
 vgnd vss 0 0
 
@@ -20,15 +24,30 @@ vip vip_src 0 dc {vcm}
 rip vip_src vinp 500
 vin vin_src 0 dc {vcm}
 rin vin_src vinn 500
-iref vdd iref dc 10u
+iref vdd iref dc 10u pwl(0 0 1u 10u)
 rref vdd iref 10meg
 
-* clock held high (p1) or low (p2); v held by bench logic
-vclk clk_src 0 dc {hold*vdd}
+* clock: p1 through the ramp, six cycles with 1 ns edges, then held high (p1) or low (p2)
+vclk clk_src 0 dc {hold*vdd} pwl(0 0 1u {vdd}
++ {t0} {vdd} {t0+1n} 0 {t0+0.5*tper} 0 {t0+0.5*tper+1n} {vdd}
++ {t0+tper} {vdd} {t0+tper+1n} 0 {t0+1.5*tper} 0 {t0+1.5*tper+1n} {vdd}
++ {t0+2*tper} {vdd} {t0+2*tper+1n} 0 {t0+2.5*tper} 0 {t0+2.5*tper+1n} {vdd}
++ {t0+3*tper} {vdd} {t0+3*tper+1n} 0 {t0+3.5*tper} 0 {t0+3.5*tper+1n} {vdd}
++ {t0+4*tper} {vdd} {t0+4*tper+1n} 0 {t0+4.5*tper} 0 {t0+4.5*tper+1n} {vdd}
++ {t0+5*tper} {vdd} {t0+5*tper+1n} 0 {t0+5.5*tper} 0 {t0+5.5*tper+1n} {hold*vdd})
 rclk clk_src clk 50
-vq q_src 0 dc {qhold*vdd}
+
+* bench logic for v, changing in p1 as the latch does
+* ci starts uncharged, and v alternating from -1 steps x1 by a1 of the reference and back, so x1 ends near zero
+vq q_src 0 dc {qhold*vdd} pwl(0 0
++ {t0+0.5*tper+tq} 0 {t0+0.5*tper+tq+1n} {vdd} {t0+1.5*tper+tq} {vdd} {t0+1.5*tper+tq+1n} 0
++ {t0+2.5*tper+tq} 0 {t0+2.5*tper+tq+1n} {vdd} {t0+3.5*tper+tq} {vdd} {t0+3.5*tper+tq+1n} 0
++ {t0+4.5*tper+tq} 0 {t0+4.5*tper+tq+1n} {qhold*vdd})
 rq q_src q 50
-vqb qb_src 0 dc {(1 - qhold)*vdd}
+vqb qb_src 0 dc {(1 - qhold)*vdd} pwl(0 0 1u {vdd}
++ {t0+0.5*tper+tq} {vdd} {t0+0.5*tper+tq+1n} 0 {t0+1.5*tper+tq} 0 {t0+1.5*tper+tq+1n} {vdd}
++ {t0+2.5*tper+tq} {vdd} {t0+2.5*tper+tq+1n} 0 {t0+3.5*tper+tq} 0 {t0+3.5*tper+tq+1n} {vdd}
++ {t0+4.5*tper+tq} {vdd} {t0+4.5*tper+tq+1n} {(1 - qhold)*vdd})
 rqb qb_src qb 50
 vcompclk compclk 0 dc 0
 

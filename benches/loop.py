@@ -7,13 +7,11 @@ import sys
 
 import numpy as np
 
+import held
 import loopgain
 
-PHASES = {"p1": 1, "p2": 0}
+PHASES = held.PHASES
 
-# the operating point of the probed circuit is found by gmin and source stepping, which fails now and then; a
-# failed run is tried again with another shunt or gmin, none of which moves a loop near its crossover
-RETRIES = ["", ".option rshunt=1e9", ".option gmin=1e-10", ".option rshunt=1e11", ".option rshunt=1e9 gmin=1e-10", ".option rshunt=1e12"]
 
 
 def nodes_of(template, instance, cell, netlist):
@@ -38,23 +36,14 @@ def parse_loop(text):
 
 
 def run(folder, name, text):
-    deck = os.path.join(folder, name + ".sp")
-    for retry, option in enumerate(RETRIES):
-        with open(deck, "w") as stream:
-            stream.write(text.replace("* options of this try", option))
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=1200)
-        log = done.stdout + done.stderr
-        with open(os.path.join(folder, f"{name}.log"), "w") as stream:
-            stream.write(log)
-        bad = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small", line)]
-        if done.returncode == 0 and not bad:
-            if retry:
-                print(f"note: {name} converged with '{option}'")
-            return loopgain.read_ac(os.path.join(folder, name + ".txt"))
-    raise loopgain.BadLoop(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    try:
+        held.ngspice(folder, name, text)
+    except held.BadRun as error:
+        raise loopgain.BadLoop(str(error)) from None
+    return loopgain.read_ac(os.path.join(folder, name + ".txt"))
 
 
-def margin(folder, header, netlist, template, instance, cell, phase, loop):
+def margin(folder, header, netlist, template, instance, cell, phase, loop, nodeset):
     name, sides = loop
     outer = nodes_of(template, instance, cell, netlist)
     split = netlist
@@ -72,7 +61,7 @@ def margin(folder, header, netlist, template, instance, cell, phase, loop):
         vectors = " ".join([f"v({node})" for node in driver + gates] + [f"i({probe})" for probe in probes])
         stem = f"{name}_{phase}_{injection}"
         deck = "\n".join([f"* {stem}", f".include {header}", "* cells with the probe", text, template,
-                          f".param hold={PHASES[phase]}", "* options of this try", ".control", "ac dec 20 10 1g", "set wr_singlescale",
+                          f".param hold={PHASES[phase]}", *held.held_options(nodeset), ".control", "ac dec 20 10 1g", "set wr_singlescale",
                           "set wr_vecnames", f"wrdata {stem}.txt {vectors}", ".endc", ".end", ""])
         results[injection] = run(folder, stem, deck)
     signs = [sign for sign, _ in sides]
@@ -98,10 +87,17 @@ def main():
         netlist = stream.read()
     with open(template_path) as stream:
         template = re.sub(r"(?im)^\s*\.end\s*$", "", stream.read().split("\n", 1)[1])
+    with open(header) as stream:
+        header_text = stream.read()
+    body = "\n".join([f".include {header}", netlist, template])
+    try:
+        nodesets = {phase: held.settle(folder, "loop", body, header_text, phase) for phase in PHASES}
+    except held.BadRun as error:
+        raise loopgain.BadLoop(str(error)) from None
     margins = {}
     for loop in map(parse_loop, loops):
         for phase in PHASES:
-            found, crossover = margin(folder, header, netlist, template, instance, cell, phase, loop)
+            found, crossover = margin(folder, header, netlist, template, instance, cell, phase, loop, nodesets[phase])
             margins[(loop[0], phase)] = found
             print(f"{loop[0]}_{phase}_pm_deg = {found:.3f}")
             print(f"{loop[0]}_{phase}_cross_hz = {crossover:.5g}")

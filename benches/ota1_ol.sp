@@ -1,6 +1,5 @@
 * ota1_ol: ota1 open-loop gain in its integrator, integrating phase
 .include held.inc
-.param hold=0 qhold=1
 
 .control
 alterparam acref=1

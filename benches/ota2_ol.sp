@@ -1,6 +1,5 @@
 * ota2_ol: ota2 open-loop gain in its integrator, integrating phase
 .include held.inc
-.param hold=0 qhold=1
 
 .control
 alterparam acref=1
