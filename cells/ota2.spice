@@ -30,10 +30,10 @@ xrtrim_n vdd rtrim_n vdd rppd w=1u l=38.5u
 xref pref pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xref_sink pref nbias vss vss sg13_lv_nmos w=8u l=8u ng=1
 xcref pref vdd cap_cmim w=25.8u l=25.8u
-xsense_p pmir gp ctail vss sg13_lv_nmos w=8u l=2u ng=4
-xsense_n pmir gn ctail vss sg13_lv_nmos w=8u l=2u ng=4
-xsense_r1 ploc pref ctail vss sg13_lv_nmos w=8u l=2u ng=4
-xsense_r2 ploc pref ctail vss sg13_lv_nmos w=8u l=2u ng=4
+xsense_p pmir gp ctail vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsense_n pmir gn ctail vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsense_r1 ploc pref ctail vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsense_r2 ploc pref ctail vss sg13_lv_nmos w=2u l=0.5u ng=1
 xctail ctail nbias vss vss sg13_lv_nmos w=8.8u l=8u ng=1
 * dummy diode: both sides of the sense pair see the same drain voltage
 xmir pmir pmir rmir vdd sg13_lv_pmos w=16.67u l=2u ng=1
@@ -91,5 +91,20 @@ xsb5n bon p1 outn vss sg13_lv_nmos w=0.5u l=1u
 xsb5p bon p1b outn vdd sg13_lv_pmos w=0.5u l=1u
 xsb6n bbg p1 cmfb vss sg13_lv_nmos w=0.5u l=1u
 xsb6p bbg p1b cmfb vdd sg13_lv_pmos w=0.5u l=1u
+
+* wire load estimates
+* internal nets only; the extraction replaces this group
+xw_gp gp vss cparasitic c=8f
+xw_gn gn vss cparasitic c=8f
+xw_sp sp vss cparasitic c=5f
+xw_sn sn vss cparasitic c=5f
+xw_tail tail vss cparasitic c=3f
+xw_ploc ploc vss cparasitic c=6f
+xw_pmir pmir vss cparasitic c=3f
+xw_ctail ctail vss cparasitic c=3f
+xw_pref pref vss cparasitic c=3f
+xw_cmfb cmfb vss cparasitic c=6f
+xw_dsink_p dsink_p vss cparasitic c=3f
+xw_dsink_n dsink_n vss cparasitic c=3f
 
 .ends ota2
