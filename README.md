@@ -93,7 +93,7 @@ project, and the ota1_gain row must fail with it.
 | folder | contents |
 |---|---|
 | `cells/` | the blocks as SPICE subcircuits |
-| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `retry.py`) |
+| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`) |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
 | `doc/` | the design review table and the notes on design failures |
