@@ -51,8 +51,9 @@ xsink_p dsink_p cmfb vss vss sg13_lv_nmos w=6u l=1u ng=3
 xsink_n dsink_n cmfb vss vss sg13_lv_nmos w=6u l=1u ng=3
 
 * cascode compensation
-xcc_p outp sp cap_cmim w=18.26u l=18.26u
-xcc_n outn sn cap_cmim w=18.26u l=18.26u
+* 0.75 pF: at 0.5 pF the local common-mode loop had 48 deg at ff_cold
+xcc_p outp sp cap_cmim w=22.36u l=22.36u
+xcc_n outn sn cap_cmim w=22.36u l=22.36u
 
 * cmfb sense
 xcs_p outp cmfb cap_cmim w=8.2u l=8.2u
