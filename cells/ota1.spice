@@ -95,19 +95,6 @@ xsb5p bon p1b outn vdd sg13_lv_pmos w=1u l=1u ng=2
 xsb6n bbg p1 cmfb vss sg13_lv_nmos w=1u l=1u ng=2
 xsb6p bbg p1b cmfb vdd sg13_lv_pmos w=1u l=1u ng=2
 
-* wire load estimates
-* internal nets only; the extraction replaces this group
-xw_gp gp vss cparasitic c=15f
-xw_gn gn vss cparasitic c=15f
-xw_sp sp vss cparasitic c=8f
-xw_sn sn vss cparasitic c=8f
-xw_tail tail vss cparasitic c=5f
-xw_ploc ploc vss cparasitic c=6f
-xw_pmir pmir vss cparasitic c=3f
-xw_ctail ctail vss cparasitic c=3f
-xw_pref pref vss cparasitic c=3f
-xw_cmfb cmfb vss cparasitic c=10f
-xw_dsink_p dsink_p vss cparasitic c=3f
-xw_dsink_n dsink_n vss cparasitic c=3f
+* no wire load estimates: the benches simulate the extracted layout of this cell
 
 .ends ota1

@@ -10,30 +10,30 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # sizes of cells/ota1.spice: kind, w (um, whole device), l (um), units drawn, drain, gate, source
 MOS = {
-    "in_p": ("nmos", 25, 4, 10, "gp", "inp", "tail"),
-    "in_n": ("nmos", 25, 4, 10, "gn", "inn", "tail"),
-    "tail": ("nmos", 64, 8, 8, "tail", "nbias", "vss"),
-    "cas_p": ("pmos", 80, 0.3, 16, "gp", "pcas", "sp"),
-    "cas_n": ("pmos", 80, 0.3, 16, "gn", "pcas", "sn"),
-    "load_p": ("pmos", 50, 2, 3, "sp", "pbias", "rload_p"),
-    "load_n": ("pmos", 50, 2, 3, "sn", "pbias", "rload_n"),
-    "trim_p": ("pmos", 33.33, 2, 2, "sp", "ploc", "rtrim_p"),
-    "trim_n": ("pmos", 33.33, 2, 2, "sn", "ploc", "rtrim_n"),
-    "ref": ("pmos", 4, 0.5, 1, "pref", "pref", "vdd"),
-    "ref_sink": ("nmos", 8, 8, 1, "pref", "nbias", "vss"),
-    "sense_p": ("nmos", 8, 2, 4, "pmir", "gp", "ctail"),
-    "sense_n": ("nmos", 8, 2, 4, "pmir", "gn", "ctail"),
-    "sense_r1": ("nmos", 8, 2, 4, "ploc", "pref", "ctail"),
-    "sense_r2": ("nmos", 8, 2, 4, "ploc", "pref", "ctail"),
-    "ctail": ("nmos", 11, 8, 1, "ctail", "nbias", "vss"),
-    "mir": ("pmos", 16.67, 2, 1, "pmir", "pmir", "rmir"),
-    "diode": ("pmos", 16.67, 2, 1, "ploc", "ploc", "rdiode"),
-    "drv_p": ("pmos", 40, 0.5, 10, "outp", "gp", "vdd"),
-    "drv_n": ("pmos", 40, 0.5, 10, "outn", "gn", "vdd"),
-    "scas_p": ("nmos", 40, 0.3, 10, "outp", "vcm", "dsink_p"),
-    "scas_n": ("nmos", 40, 0.3, 10, "outn", "vcm", "dsink_n"),
-    "sink_p": ("nmos", 20, 1, 10, "dsink_p", "cmfb", "vss"),
-    "sink_n": ("nmos", 20, 1, 10, "dsink_n", "cmfb", "vss"),
+    "in_p": ("nmos", 100, 4, 20, "gp", "inp", "tail"),
+    "in_n": ("nmos", 100, 4, 20, "gn", "inn", "tail"),
+    "tail": ("nmos", 128, 8, 16, "tail", "nbias", "vss"),
+    "cas_p": ("pmos", 160, 0.3, 32, "gp", "pcas", "sp"),
+    "cas_n": ("pmos", 160, 0.3, 32, "gn", "pcas", "sn"),
+    "load_p": ("pmos", 100, 2, 6, "sp", "pbias", "rload_p"),
+    "load_n": ("pmos", 100, 2, 6, "sn", "pbias", "rload_n"),
+    "trim_p": ("pmos", 66.66, 2, 4, "sp", "ploc", "rtrim_p"),
+    "trim_n": ("pmos", 66.66, 2, 4, "sn", "ploc", "rtrim_n"),
+    "ref": ("pmos", 8, 0.5, 2, "pref", "pref", "vdd"),
+    "ref_sink": ("nmos", 16, 8, 2, "pref", "nbias", "vss"),
+    "sense_p": ("nmos", 4, 0.5, 2, "pmir", "gp", "ctail"),
+    "sense_n": ("nmos", 4, 0.5, 2, "pmir", "gn", "ctail"),
+    "sense_r1": ("nmos", 4, 0.5, 2, "ploc", "pref", "ctail"),
+    "sense_r2": ("nmos", 4, 0.5, 2, "ploc", "pref", "ctail"),
+    "ctail": ("nmos", 22, 8, 2, "ctail", "nbias", "vss"),
+    "mir": ("pmos", 33.34, 2, 2, "pmir", "pmir", "rmir"),
+    "diode": ("pmos", 33.34, 2, 2, "ploc", "ploc", "rdiode"),
+    "drv_p": ("pmos", 80, 0.5, 20, "outp", "gp", "vdd"),
+    "drv_n": ("pmos", 80, 0.5, 20, "outn", "gn", "vdd"),
+    "scas_p": ("nmos", 80, 0.3, 20, "outp", "vcm", "dsink_p"),
+    "scas_n": ("nmos", 80, 0.3, 20, "outn", "vcm", "dsink_n"),
+    "sink_p": ("nmos", 40, 1, 20, "dsink_p", "cmfb", "vss"),
+    "sink_n": ("nmos", 40, 1, 20, "dsink_n", "cmfb", "vss"),
 }
 SWITCHES = {
     "sa1": ("aop", "p1", "p1b", "vcm"), "sa2": ("aon", "p1", "p1b", "vcm"), "sa3": ("abg", "p1", "p1b", "nbias2"),
@@ -42,31 +42,32 @@ SWITCHES = {
     "sb4": ("bop", "p1", "p1b", "outp"), "sb5": ("bon", "p1", "p1b", "outn"), "sb6": ("bbg", "p1", "p1b", "cmfb"),
 }
 for name, (node, ngate, pgate, far) in SWITCHES.items():
-    MOS[name + "n"] = ("nmos", 0.5, 1, 1, node, ngate, far)
-    MOS[name + "p"] = ("pmos", 0.5, 1, 1, node, pgate, far)
+    MOS[name + "n"] = ("nmos", 1, 1, 2, node, ngate, far)
+    MOS[name + "p"] = ("pmos", 1, 1, 2, node, pgate, far)
 
 # resistors: w, l (um), first end, second end
 RES = {
-    "rload_p": (1.5, 38.5, "vdd", "rload_p"),
-    "rload_n": (1.5, 38.5, "vdd", "rload_n"),
-    "rtrim_p": (1, 38.5, "vdd", "rtrim_p"),
-    "rtrim_n": (1, 38.5, "vdd", "rtrim_n"),
-    "rmir": (0.5, 38.5, "vdd", "rmir"),
-    "rdiode": (0.5, 38.5, "vdd", "rdiode"),
+    "rload_p": (3, 38.5, "vdd", "rload_p"),
+    "rload_n": (3, 38.5, "vdd", "rload_n"),
+    "rtrim_p": (2, 38.5, "vdd", "rtrim_p"),
+    "rtrim_n": (2, 38.5, "vdd", "rtrim_n"),
+    "rmir": (1, 38.5, "vdd", "rmir"),
+    "rdiode": (1, 38.5, "vdd", "rdiode"),
 }
 
 # cmim: side of one unit (um), units, top plate, bottom plate
+# cc and cref share one unit (cc is six, cref four); cs_g takes two cs units, 0.5 % under its schematic area
 CAP = {
-    "cc_p": (12.9, 4, "outp", "sp"),
-    "cc_n": (12.9, 4, "outn", "sn"),
-    "cref": (12.9, 4, "pref", "vdd"),
-    "cs_p": (11.5, 1, "outp", "cmfb"),
-    "cs_n": (11.5, 1, "outn", "cmfb"),
-    "cs_g": (11.5, 2, "cmfb", "vss"),
-    "ca_p": (5.8, 1, "aop", "abg"),
-    "ca_n": (5.8, 1, "aon", "abg"),
-    "cb_p": (5.8, 1, "bop", "bbg"),
-    "cb_n": (5.8, 1, "bon", "bbg"),
+    "cc_p": (18.245, 6, "outp", "sp"),
+    "cc_n": (18.245, 6, "outn", "sn"),
+    "cref": (18.245, 4, "pref", "vdd"),
+    "cs_p": (16.26, 1, "outp", "cmfb"),
+    "cs_n": (16.26, 1, "outn", "cmfb"),
+    "cs_g": (16.26, 2, "cmfb", "vss"),
+    "ca_p": (8.2, 1, "aop", "abg"),
+    "ca_n": (8.2, 1, "aon", "abg"),
+    "cb_p": (8.2, 1, "bop", "bbg"),
+    "cb_n": (8.2, 1, "bon", "bbg"),
 }
 
 PORTS = "vdd vss inp inn outp outn vcm nbias pcas pbias nbias2 p1 p1b p2 p2b".split()
@@ -84,23 +85,26 @@ def interleave(first, second, count):
     return order
 
 
+# halves of one abba group, with other units between them
+LOADS = interleave("load_p", "load_n", 6)
+DRIVERS = interleave("drv_p", "drv_n", 20)
+
 # rows from the bottom; "dummy" takes the size of its neighbour
 ROWS = [
-    ("caps", ["cs_g", "cs_p", "cs_n", "cs_g", "ca_p", "cb_p", "cb_n", "ca_n"]),
-    ("caps", ["cc_p", "cc_n", "cc_n", "cc_p", "cref", "cref", "cc_p", "cc_n", "cc_n", "cc_p", "cref", "cref"]),
-    ("nmos", ["dummy", *interleave("in_p", "in_n", 10), "dummy"]),
-    ("nmos", ["dummy", *interleave("tail", "tail", 4), "ref_sink", "ctail", "dummy"]),
-    ("nmos", ["dummy", *["sense_p", "sense_n", "sense_r1", "sense_r2", "sense_r2", "sense_r1", "sense_n", "sense_p"] * 2,
+    ("caps", ["cs_g", "cs_p", "cs_n", "cs_g", "ca_p", "cb_p", "cb_n", "ca_n", "cref", "cref", "cref", "cref"]),
+    ("caps", interleave("cc_p", "cc_n", 6)),
+    ("nmos", ["dummy", *interleave("in_p", "in_n", 20), "dummy"]),
+    ("nmos", ["dummy", "ctail", "ref_sink", *["tail"] * 16, "ref_sink", "ctail", "dummy"]),
+    ("nmos", ["dummy", "sense_p", "sense_n", "sense_r1", "sense_r2", "sense_r2", "sense_r1", "sense_n", "sense_p",
               "dummy"]),
-    ("nmos", ["dummy", *interleave("scas_p", "scas_n", 10), "dummy"]),
-    ("nmos", ["dummy", *interleave("sink_p", "sink_n", 10), "dummy"]),
-    ("nmos", [name + "n" for name in SWITCHES]),
-    ("pmos", [name + "p" for name in SWITCHES]),
-    ("pmos", ["dummy", *interleave("cas_p", "cas_n", 16), "dummy"]),
-    # three units a load leave no common centroid in one row without the middle dummy
-    ("pmos", ["dummy", "mir", "load_p", "load_n", "trim_p", "trim_n", "load_n", "dummy", "load_p", "trim_n", "trim_p",
-              "load_p", "load_n", "diode", "dummy"]),
-    ("pmos", ["dummy", *interleave("drv_p", "drv_n", 10)[:10], "ref", *interleave("drv_p", "drv_n", 10)[10:], "dummy"]),
+    ("nmos", ["dummy", *interleave("scas_p", "scas_n", 20), "dummy"]),
+    ("nmos", ["dummy", *interleave("sink_p", "sink_n", 20), "dummy"]),
+    ("nmos", [name + "n" for name in SWITCHES for _ in range(2)]),
+    ("pmos", [name + "p" for name in SWITCHES for _ in range(2)]),
+    ("pmos", ["dummy", *interleave("cas_p", "cas_n", 32), "dummy"]),
+    ("pmos", ["dummy", "mir", "diode", *LOADS[:6], *interleave("trim_p", "trim_n", 4), *LOADS[6:], "diode", "mir",
+              "dummy"]),
+    ("pmos", ["dummy", *DRIVERS[:20], "ref", "ref", *DRIVERS[20:], "dummy"]),
     ("res", ["rmir", "rload_p", "rtrim_p", "rtrim_n", "rload_n", "rdiode"]),
 ]
 
