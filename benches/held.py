@@ -5,6 +5,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
+import probes  # noqa: E402
+
 # a run that needed any fallback of ngspice's operating-point search did not start from the settled state
 FAILED = re.compile(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|failed!\s*$|gmin stepping|source stepping|"
                     r"transient op|no convergence|singular matrix|interrupted due to error")
@@ -77,6 +80,13 @@ def failures(log):
 
 def ngspice(folder, name, text):
     """Runs one deck in folder and returns its log. Any error, or any fallback of the operating-point search, raises."""
+    # ngspice would make a floating node of a probed name that an extraction lost, so the deck is checked first
+    try:
+        lost = probes.lost_in(text, folder)
+    except (probes.ProbeError, KeyError) as error:
+        raise BadRun(f"{name}: probes not checked: {error}") from None
+    if lost:
+        raise BadRun(f"{name}: probed names that the netlist lacks: {', '.join(lost)}")
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as stream:
         stream.write(text)

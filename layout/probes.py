@@ -73,7 +73,8 @@ def circuits(text):
 def references(text):
     names = []
     for line in logical_lines(text):
-        if line.startswith((".inc", ".lib")):
+        # nodesets come from a run of the same netlist and name nodes inside kit devices too
+        if line.startswith((".inc", ".lib", ".nodeset")):
             continue
         names += REFERENCE.findall(line)
     return sorted(set(names))
@@ -108,7 +109,12 @@ def with_includes(path, seen=None):
         raise ProbeError(f"{path}: no such file")
     with open(path) as stream:
         text = stream.read()
-    folder = os.path.dirname(path)
+    return expand(text, os.path.dirname(path), seen)
+
+
+def expand(text, folder, seen=None):
+    """The text with its .include files read in, relative ones from folder."""
+    seen = set() if seen is None else seen
     parts = []
     for line in text.split("\n"):
         match = re.match(r"(?i)^\s*\.inc(?:lude)?\s+\"?([^\"\s]+)\"?", line)
@@ -120,6 +126,11 @@ def with_includes(path, seen=None):
         else:
             parts.append(line)
     return "\n".join(parts)
+
+
+def lost_in(text, folder):
+    """missing() for a whole deck whose includes hold the cells."""
+    return missing(expand(text, folder), "")
 
 
 def main(argv):

@@ -124,3 +124,28 @@ def test_project_benches_reach_their_nets_on_the_schematics():
     schematics = "\n".join(open(path).read() for path in sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice"))))
     for deck in sorted(glob.glob(os.path.join(ROOT, "benches", "*.sp"))):
         assert probes.missing(probes.with_includes(deck), schematics) == [], deck
+
+
+def test_nodesets_are_not_probes():
+    deck = "xdut vdd vss a b c amp\n.nodeset v(xdut.xin_p.di)=0.3 v(xdut.lost)=0.1\n"
+    assert probes.missing(deck, CELL) == []
+
+
+def test_whole_deck_with_its_cells_included(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELL)
+    deck = ".include cells.spice\n" + DECK
+    assert probes.lost_in(deck, str(tmp_path)) == []
+    assert probes.lost_in(deck.replace("xdut.cmfb", "xdut.cmfx"), str(tmp_path)) == ["xdut.cmfx (no net cmfx in amp)"]
+    with pytest.raises(probes.ProbeError):
+        probes.lost_in(".include absent.spice\n" + DECK, str(tmp_path))
+
+
+def test_held_benches_refuse_a_lost_probe_before_ngspice(tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import held
+    (tmp_path / "cells.spice").write_text(CELL.replace("cmfb", "net_3_5"))
+    with pytest.raises(held.BadRun, match="xdut.cmfb"):
+        held.ngspice(str(tmp_path), "lost", ".include cells.spice\n" + DECK)
+    assert not (tmp_path / "lost.sp").exists()
+    with pytest.raises(held.BadRun, match="not checked"):
+        held.ngspice(str(tmp_path), "absent", ".include absent.spice\n" + DECK)
