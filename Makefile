@@ -1,26 +1,33 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/modulator.toml
+CONFIGS := signoff/modulator.toml signoff/ota1.toml
 DIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: check test signoff run ron pending crossings clean
+.PHONY: check test layout signoff run ron pending crossings clean
 
-check: test pending signoff
+check: test pending layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+layout:
+	$(KLAYOUT_PYTHON) layout/ota1.py build/layout/ota1.gds
+	$(KLAYOUT_PYTHON) layout/rules.py build/layout/ota1.gds
+
+# both configurations simulate the drawn OTA1, so the GDS comes first; every run is made before the verdict
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d; s/^/  /'
 
-run:
+run: layout
 	signoff sim $(CONFIG) mod_dc --corner $(CORNER) --at din=$(DIN)
 
-ron:
+ron: layout
 	signoff sim $(CONFIG) switch_ron --corner ss_cold
 
 CROSSING_CONFIG := crossings/crossings.toml
@@ -40,8 +47,3 @@ crossings:
 
 clean:
 	rm -rf build
-
-.PHONY: layout
-layout:
-	$${PYTHON_EXE:-python3} layout/ota1.py build/layout/ota1.gds
-	$${PYTHON_EXE:-python3} layout/rules.py build/layout/ota1.gds
