@@ -101,3 +101,55 @@ points of the same schematics.
      - Not built yet: the model will take Hvdd from the worst sample of a fixed-seed mismatch run at the
        ripple frequency; the rule is on the pending list.
      - supply_spur (stretch, pending with the model)
+   * - R11
+     - Common-mode margins with no room for layout: OTA2's local loop read 44.87 deg in p1 at ff_cold and
+       OTA1's 46.75 deg, with no wire load on any node inside the OTAs, and each capacitor tried on one
+       loop took margin from the other.
+     - serious
+     - Wire-load estimates inside every cell (OTA1's replaced by its extraction). The sense devices of the
+       local loop were shortened at the same W/L, which removes their pole on the first-stage outputs, and
+       Cc was raised, so that both crossovers fall together. @R11_FIGURES@
+     - ota1_cm_pm, ota2_cm_pm at every corner, OTA1 extracted
+   * - R12
+     - PSRR samples measured by different circuits: mismatch sample 27 at ss_cold found no operating point,
+       and a retry ladder tried shunts and gmin until one converged.
+     - serious
+     - A transient of that sample from the supply ramp settles to one state (x1 common mode 0.628 V), so the
+       circuit has no second state there. The psrr bench now measures every sample the same way, in a
+       transient from the supply ramp with the real clock up to the integrating phase, held there, with a
+       1 MHz tone on the rail. The retry ladder was removed, and the held-phase benches start their operating
+       point from a transient with gmin and source stepping switched off.
+     - ota1_psrr, all 120 samples, OTA1 extracted
+   * - R13
+     - Noise leaves no SNDR margin: 17.7 uV at ss_hot beside 11.5 uV of quantisation noise against the
+       21.2 uV that 80 dB allows at -6 dBFS.
+     - serious
+     - The noise bench splits the estimate by source. OTA1's cascodes added as much noise as its input pair
+       in p2, because Cc holds their sources at high frequency. OTA1 and the integrator 1 capacitors were
+       doubled, Cc raised to 3 pF and the pair widened. @R13_FIGURES@ ``doc/noise.rst`` gives the split.
+     - noise (stretch row), sndr (pending with the model)
+   * - R14
+     - CI at twice its aim: one 320-cycle run of mod_dc took about 21 minutes and CI about 55 minutes on
+       8 cores.
+     - moderate
+     - @R14_FIGURES@ ``doc/simulation_cost.rst`` gives the side-by-side times and the comparison with a
+       reference run at reltol 1e-4 and a 1 ns step.
+     - the CI time of ``make check``; density at every corner
+   * - R15
+     - The comparator, clock generator and bias had no bench of their own, so the crossings had nothing short
+       to run.
+     - moderate
+     - Benches comparator, clockgen and bias, each a short deck at every corner with rows of their own.
+     - comparator, clockgen and bias rows; ``make crossings``
+   * - R16
+     - Inner nets lost in extraction: benches probe xota1.cmfb and ploc by name, and ngspice makes a new,
+       floating node of a name that does not exist.
+     - serious
+     - The probed inner nets are labelled in the layout, and ``layout/probes.py`` fails a bench whose probe
+       names no net of its cell in the netlist that it simulates.
+     - ``tests/test_layout_probes.py``; ota1_alone and the modulator benches on the extracted OTA1
+   * - R17
+     - The model's slew rate and output swing are printed by no bench.
+     - moderate
+     - Not built yet: the model bench will measure them itself at its corner.
+     - sndr (pending with the model)
