@@ -1,0 +1,234 @@
+OTA1 layout
+===========
+
+OTA1 is drawn by ``layout/ota1.py``, a KLayout script that places the kit's PCells (SG13_dev) and draws
+the wiring between them as plain shapes. ``make layout`` writes ``build/layout/ota1.gds`` and runs the
+project's own rule measurement on it. The GDS is a build product and is not committed.
+
+.. image:: ota1_layout.png
+   :width: 60 %
+
+The picture is made by ``layout/plot.py`` from the GDS that ``layout/ota1.py`` writes.
+
+Floorplan
+---------
+The block is a stack of rows, 293 um wide and 294 um high (86,132 um2 of bounding box, the area that LVS
+reports). The Metal4 risers take the leftmost 33 um. From the bottom:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Contents
+   * - CMFB capacitors
+     - cs_g, cs_p, cs_n, cs_g, then ca_p, cb_p, cb_n, ca_n, then the four units of cref
+   * - Compensation
+     - cc_p and cc_n, six units a side, ABBA
+   * - Input pair
+     - in_p and in_n, twenty 5 um units each, ABBA, a dummy at each end
+   * - Tail
+     - tail (sixteen units) between ref_sink and ctail, two units each, mirrored about the middle
+   * - Sense pairs
+     - sense_p, sense_n, sense_r1, sense_r2, two units each, mirrored about the middle
+   * - Sink cascodes, sinks
+     - scas_p and scas_n, then sink_p and sink_n, twenty units each, ABBA, dummies at the ends
+   * - Switches
+     - the twelve CMFB refresh transmission gates, two units a device, NMOS row under PMOS row
+   * - PMOS cascodes
+     - cas_p and cas_n, thirty-two units each, ABBA, dummies at the ends
+   * - Loads
+     - mir and diode at both ends, then load_p and load_n (six units each, ABBA) split by trim_p and
+       trim_n (four units each, ABBA)
+   * - Drivers
+     - drv_p and drv_n, twenty units each, ABBA, split by the two units of ref
+   * - Resistors
+     - the six rppd degeneration resistors, bar 0, side by side in one N-well
+
+.. list-table:: Capacitor units
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Capacitor
+     - Unit side
+     - Units
+     - Note
+   * - cc_p, cc_n
+     - 18.245 um
+     - 6
+     - same unit as cref
+   * - cref
+     - 18.245 um
+     - 4
+     -
+   * - cs_p, cs_n
+     - 16.26 um
+     - 1
+     -
+   * - cs_g
+     - 16.26 um
+     - 2
+     - 0.5 % under the schematic's area, within the 1 % of LVS
+   * - ca_p, ca_n, cb_p, cb_n
+     - 8.2 um
+     - 1
+     -
+
+Every transistor unit is a single-finger PCell. A dummy takes the size of its neighbour and has all its
+terminals on the row's rail. Each MOS row sits on its own tie strip (ptap1 in the substrate, a 1 um ntap1 in
+the N-well of a PMOS row), contacted to vss or vdd at both ends. Metal2 stubs reach a channel above and below each row, which holds one
+Metal3 track a net. Every track runs to a Metal4 riser at the left edge, one riser a net, where the ports are
+labelled.
+
+Matching
+--------
+Each matched pair shares its centroid in one row: the input pair, the PMOS cascodes, the static and steered
+loads, the drivers, the sink cascodes, the sinks and the two sense pairs. The compensation capacitors are six
+units a side in the order ``cc_p cc_n cc_n cc_p cc_n cc_p cc_p cc_n cc_p cc_n cc_n cc_p``, so the two halves
+share a centroid and are wired by identical tabs. The CMFB capacitors have one unit a side, so cs_p and
+cs_n are placed as mirror images between the two halves of cs_g, and ca and cb as ``ca_p cb_p cb_n ca_n``.
+All units of one kind of capacitor have the same size. ``tests/test_layout_ota1.py`` checks the centroids, and that the rows hold
+exactly the units of the schematic.
+
+Ports and probed nets
+---------------------
+The ports are labelled on Metal4 in the top cell, in the schematic's order: vdd, vss, inp, inn, outp, outn,
+vcm, nbias, pcas, pbias, nbias2, p1, p1b, p2, p2b. The inner nets cmfb and ploc are labelled too, because
+benches reach them by name. After a matched extraction every net keeps its schematic name. When the
+extraction does not match, only labelled nets keep theirs.
+
+A probe of a net that no longer exists would not stop ngspice, which makes a new, floating node of the name.
+``layout/probes.py`` reads the deck that a bench runs and the netlist that it simulates
+(``$SIGNOFF_NETLIST``), and exits non-zero for every hierarchical name (``xota1.cmfb``) that names no net of
+its cell. It is the post of ``ota1_alone``. The benches of ``signoff/modulator.toml`` that reach inner nets
+of OTA1 run every deck through ``benches/held.py``, which makes the same check (``probes.lost_in``) before it
+starts ngspice and fails the run on a missing name. Node names in ``.nodeset`` lines are not checked, because
+they come from a transient of the same netlist and include nodes inside the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Bench
+     - Names probed
+     - Checked by
+   * - ota1_alone
+     - xota1.cmfb
+     - ``layout/probes.py`` as post
+   * - ota1_ol, ota2_ol, ota1_loop, ota2_loop, noise (through ``benches/held.inc``)
+     - xota1.cmfb, xota2.cmfb
+     - ``benches/held.py``, each deck
+   * - ota1_loop, ota2_loop
+     - cmfb and ploc, split inside the cell
+     - ``benches/loop.py``, which fails when no gate is on the net
+   * - noise
+     - xsc1.bottomp, xsc1.topp, xsc1.bottomn, xsc1.topn
+     - ``benches/held.py``, each deck
+   * - mod_dc
+     - xdut.x1p, xdut.x1n, xdut.x2p, xdut.x2n
+     - not checked (nets of the modulator schematic, not of OTA1)
+
+Rule measurement
+----------------
+``layout/rules.py`` measures two of the kit's rules on the GDS. LU.b asks that every part of an N+ area outside
+a well lies within 20 um of a contacted substrate tie. The wide-line spacing is 0.22 um on Metal1 wider than
+0.3 um and 0.24 um on Metal2 to Metal5 wider than 0.39 um, over a parallel run above 1 um. It is 0.6 um where
+width and run both pass 10 um, and 5 um on TopMetal2 wider than 5 um over a run above 50 um. The script prints a
+count for each rule and exits 1 on any violation, and 2 for a missing, empty or unreadable GDS.
+``tests/test_rules.py`` places small layouts on each side of every limit, in both orders, and
+``tests/test_layout_ota1.py`` builds OTA1 and requires zero of each.
+
+Sign-off
+--------
+``signoff run signoff/ota1.toml`` runs the kit's DRC, LVS (Magic and netgen), extraction of capacitance
+only, and the ota1_alone bench on the extracted netlist at every corner. The bench holds OTA1 in the
+integrating phase, biased by the bias cell and loaded by the integrator's capacitors.
+
+In ``signoff/modulator.toml`` the ``layout`` key of ota1 makes every bench that instantiates OTA1 simulate
+its extracted netlist, while the other cells stay schematics. That configuration is of kind models, so it
+does not judge DRC or LVS. Those are judged by ``signoff/ota1.toml``.
+
+Because the extraction gives the wiring of OTA1, its cell holds no wire-load estimates, while the other cells
+keep theirs. ``make check`` runs ``make layout`` before ``signoff run`` of both configurations, so the GDS
+exists for each.
+
+Results
+-------
+The sign-off figures come from ``signoff run signoff/ota1.toml`` on the layout of this revision. DRC has no
+violation, and LVS matches 64 devices and 15 ports after parallel units are merged. The extraction adds
+2,433 fF of wiring capacitance, against the 82 fF of wire-load estimates that the schematic carried, and gp
+alone has 200 fF. ``layout/rules.py`` reports no violation of either rule it measures.
+
+.. list-table:: ota1_alone, extracted OTA1, ``signoff run signoff/ota1.toml``
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - DC gain (at least 60 dB)
+     - 69.05
+     - 65.87
+     - 63.80
+     - 73.09
+
+The modulator benches were run on the extracted OTA1 with ``signoff sim signoff/modulator.toml BENCH
+--corner C -j 1``, one corner at a time, the other cells as schematics. PSRR ran 5 mismatch samples
+(``--samples 5``). Each run folder is under ``build/layout-runs/``, named ``BENCH.CORNER``.
+
+.. list-table:: Extracted OTA1 in the modulator benches
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (limit)
+     - ff_cold
+     - ss_hot
+     - Status
+   * - ota1_loop, pm_deg (at least 60)
+     - 38.18
+     - 94.52
+     - missed at ff_cold
+   * - ota1_loop, cm_pm_deg (at least 45)
+     - 58.47
+     - 65.24
+     - met
+   * - settle, t_settle_ns (at most 100)
+     - 45.54
+     - 73.87
+     - met
+   * - psrr, psrr_db, worst of 5 samples (at least 40)
+     - 45.04
+     - 43.23
+     - met
+
+The differential margin at ff_cold is taken in p1, where the extracted return ratio crosses one at 117 MHz.
+The return ratio of this OTA stays within about 1 dB of one from 40 to 200 MHz on the schematic as well.
+The schematic (``ota1_loop.ff_cold.schematic``) reads 89.9 deg at its first crossing, 63 MHz, but the
+ratio rises above one again and last crosses it near 224 MHz, where the margin is about -12 deg. The bench
+reads only the first crossing, so the schematic figure overstates the margin and the extracted figure
+depends on whether the wiring lifts the ratio above one in that range. Removing the wiring capacitance of
+gp and gn from the extracted netlist took the margin to 2.2 deg, removing that of sp and sn gave 80.4 deg,
+and grounding every coupling capacitor gave 33.7 deg, so the result is set by the compensation network and
+not by one coupling. The row is open in ``signoff/pending``.
+
+The supply rejection at ss_hot fell from 52.79 dB (schematic, the same 5 samples) to 43.23 dB. The wiring
+of the two halves is not symmetric. For example gp has 20.5 fF to vdd and 25.5 fF to pcas where gn has
+15.0 fF and 16.9 fF, and sp has 21.1 fF to vdd where sn has 13.7 fF. With every wiring capacitor of the
+extracted netlist split equally between a net pair and its mirror (a scratch netlist, run
+``try/psrr_mirrored``), the same 5
+samples read 52.08 dB, which places the loss in the unequal routing. Mirrored tracks for the two halves
+are the next step.
+
+Planted layout fault
+--------------------
+``tests/faults/layout_cc_first_stage.patch`` returns both compensation capacitors to the first-stage outputs
+(gp, gn) instead of the cascode sources (sp, sn). It is a ``[[fault]]`` of ``signoff/ota1.toml``, rebuilt by
+``make layout``, and LVS catches it.
+
+Not run
+-------
+Antenna rules and voltages across devices are not checked. Wire resistance is not extracted. The modulator
+benches on the extracted OTA1 ran only at ff_cold and ss_hot, and PSRR only with 5 mismatch samples, not the
+30 of its row. ota1_ol, noise, mod_dc and switch_ron were not run on the extracted OTA1.
