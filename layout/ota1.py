@@ -72,6 +72,10 @@ CAP = {
 
 PORTS = "vdd vss inp inn outp outn vcm nbias pcas pbias nbias2 p1 p1b p2 p2b".split()
 
+MIRROR_FIRST = ["inp", "gp", "sp", "outp", "dsink_p", "rload_p", "rtrim_p", "aop", "bop"]
+MIRROR_SECOND = ["inn", "gn", "sn", "outn", "dsink_n", "rload_n", "rtrim_n", "aon", "bon"]
+MIRROR = {**dict(zip(MIRROR_FIRST, MIRROR_SECOND)), **dict(zip(MIRROR_SECOND, MIRROR_FIRST))}
+
 # inner nets that benches probe by name: labelled too, so an extraction that fails to match still keeps them
 PROBED = ["cmfb", "ploc"]
 
@@ -251,14 +255,32 @@ def cap_row(block, names, y, channels):
     return x - 2.5, top
 
 
-def channel(block, stubs, edge, direction, layer):
-    # one track a net, ordered by first use; stubs run straight to their own track
+def track_order(nets):
+    # the halves get mirrored neighbours: shared nets nearest the row, then vss, the p nets, the n nets in
+    # reverse and vss again, so unequal coupling to vdd and its biases does not turn supply ripple differential
+    halves = [net for net in nets if net in MIRROR and MIRROR[net] in nets]
+    if not halves:
+        return list(nets)
+    shared = [net for net in nets if net not in halves and net != "vss"]
+    first = [net for net in halves if net in MIRROR_FIRST]
+    return [*shared, "vss", *first, *(MIRROR[net] for net in reversed(first)), "vss"]
+
+
+def channel(block, stubs, edge, direction, layer, far):
     nets = []
     for net, *_ in stubs:
         if net not in nets:
             nets.append(net)
+    order = track_order(nets)
     step = PITCH if direction == "up" else -PITCH
-    track_y = {net: edge + step * (index + 1) for index, net in enumerate(nets)}
+    track_y = {}
+    for index, net in enumerate(order):
+        y = edge + step * (index + 1)
+        if net in nets and net not in track_y:
+            track_y[net] = y
+        else:
+            # shield: no stubs, as long as the row
+            block.spans.append((net, y, far, False))
     cut, width = ("via2", STUB) if layer == "m2" else ("via3", 0.3)
     for net, x, start in stubs:
         target = track_y[net]
@@ -266,11 +288,11 @@ def channel(block, stubs, edge, direction, layer):
         block.box(layer, x - width / 2, start, x + width / 2, end)
         block.via(cut, x, target)
         block.spans.append((net, target, x, layer == "m4"))
-    return edge + step * (len(nets) + 1)
+    return edge + step * (len(order) + 1)
 
 
-def count_nets(pairs):
-    return len({net for net, *_ in pairs})
+def count_tracks(nets):
+    return len(track_order(list(dict.fromkeys(nets))))
 
 
 def build(path):
@@ -279,26 +301,27 @@ def build(path):
     for kind, names in ROWS:
         channels = {"up": [], "down": [], "m4": []}
         if kind == "caps":
-            below = count_nets([(net,) for name in names for net in CAP[name][2:]])
+            below = count_tracks([net for name in names for net in CAP[name][2:]])
             start = y + PITCH * (below + 1) + 3.0 + 0.6
             right, top = cap_row(block, names, start, channels)
-            channel(block, channels["m4"], start - 3.0 - 0.6, "down", "m4")
+            channel(block, channels["m4"], start - 3.0 - 0.6, "down", "m4", right)
             y = top + CHANNEL_GAP
             continue
 
         if kind == "res":
-            below = count_nets([(RES[name][2],) for name in names]) + 1
+            below = count_tracks([RES[name][2] for name in names] + ["vdd"])
             tie_y = y + PITCH * (below + 1) + 0.3
             start = tie_y + 1.0 + 1.5
             right, top = res_row(block, names, start, channels)
             tie_strip(block, "pmos", right, tie_y, channels)
             block.box("nwell", -1.4, tie_y - 0.5, right + 1.4, top + 0.5)
-            channel(block, channels["down"], tie_y - 0.3, "down", "m2")
-            y = channel(block, channels["up"], top + 0.3, "up", "m2") + CHANNEL_GAP
+            channel(block, channels["down"], tie_y - 0.3, "down", "m2", right)
+            y = channel(block, channels["up"], top + 0.3, "up", "m2", right) + CHANNEL_GAP
             continue
 
         # bottom channel, tie strip, devices, top channel
-        below = count_nets([(MOS[name][6],) for name in names if name != "dummy"]) + 1
+        rail = "vss" if kind == "nmos" else "vdd"
+        below = count_tracks([MOS[name][6] if name != "dummy" else rail for name in names] + [rail])
         tie_y = y + PITCH * (below + 1) + 0.3
         height = 0.78 if kind == "nmos" else 1.0
         device_y = tie_y + height + 1.2
@@ -307,8 +330,8 @@ def build(path):
         if kind == "pmos":
             block.box("nwell", -1.4, tie_y - 0.5, right + 1.4, top + 1.0)
             block.box("psd", -0.18, device_y - 0.3, right + 0.18, top + 0.3)
-        channel(block, channels["down"], tie_y - 0.3, "down", "m2")
-        y = channel(block, channels["up"], top + 0.8, "up", "m2") + CHANNEL_GAP
+        channel(block, channels["down"], tie_y - 0.3, "down", "m2", right)
+        y = channel(block, channels["up"], top + 0.8, "up", "m2", right) + CHANNEL_GAP
 
     risers(block)
     labels(block)
@@ -317,7 +340,11 @@ def build(path):
 
 
 def risers(block):
-    nets = sorted({net for net, *_ in block.spans}, key=lambda net: (net not in PORTS, PORTS.index(net) if net in PORTS else 0, net))
+    used = {net for net, *_ in block.spans}
+    shared = sorted((net for net in used if net not in MIRROR and net != "vss"),
+                    key=lambda net: (net not in PORTS, PORTS.index(net) if net in PORTS else 0, net))
+    first = [net for net in MIRROR_FIRST if net in used]
+    nets = [*shared, "vss", *first, *(MIRROR[net] for net in reversed(first))]
     block.riser_x = {net: -2.0 - PITCH * index for index, net in enumerate(nets)}
     ends = {}
     for net, track_y, x, _ in block.spans:

@@ -79,3 +79,19 @@ def test_rows_hold_every_unit_of_the_schematic():
 def test_interleave_is_abba():
     import ota1
     assert ota1.interleave("a", "b", 4) == ["a", "b", "b", "a", "b", "a", "a", "b"]
+
+
+def test_tracks_of_the_two_halves_have_mirrored_neighbours():
+    import ota1
+    order = ota1.track_order(["vdd", "gp", "outp", "gn", "outn", "pref"])
+    assert order == ["vdd", "pref", "vss", "gp", "outp", "outn", "gn", "vss"]
+    for net in ("gp", "outp"):
+        place, mirror = order.index(net), order.index(ota1.MIRROR[net])
+        neighbours = {order[place - 1], order[place + 1]}
+        assert {ota1.MIRROR.get(name, name) for name in neighbours} == {order[mirror - 1], order[mirror + 1]}
+
+
+def test_tracks_keep_their_order_unless_both_halves_are_there():
+    import ota1
+    assert ota1.track_order(["vdd", "gp", "pcas"]) == ["vdd", "gp", "pcas"]
+    assert ota1.track_order(["vss", "sn", "sp"]) == ["vss", "sp", "sn", "vss"]
