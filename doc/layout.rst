@@ -12,7 +12,7 @@ The picture is made by ``layout/plot.py`` from the GDS that ``layout/ota1.py`` w
 
 Floorplan
 ---------
-The block is a stack of rows, 293 um wide and 294 um high (86,132 um2 of bounding box, the area that LVS
+The block is a stack of rows, 294 um wide and 312 um high (91,763 um2 of bounding box, the area that LVS
 reports). The Metal4 risers take the leftmost 33 um. From the bottom:
 
 .. list-table::
@@ -79,6 +79,14 @@ terminals on the row's rail. Each MOS row sits on its own tie strip (ptap1 in th
 the N-well of a PMOS row), contacted to vss or vdd at both ends. Metal2 stubs reach a channel above and below each row, which holds one
 Metal3 track a net. Every track runs to a Metal4 riser at the left edge, one riser a net, where the ports are
 labelled.
+
+The two halves of the circuit get mirrored neighbours, in the channels and among the risers. Where a channel
+holds both nets of a pair (gp and gn, sp and sn, outp and outn, inp and inn, and the others of the same kind),
+the nets that both halves share come nearest the row, then a vss track, the p nets, the n nets in reverse
+order and a second vss track, which has no stubs and runs the length of the row. Every stub of a pair then
+crosses the same shared tracks, and gp and gn both lie next to vss. The risers follow the same order.
+Unequal coupling to vdd, pcas and pbias, which carry the supply ripple, would otherwise turn it into a
+differential signal.
 
 Matching
 --------
@@ -156,8 +164,8 @@ Results
 -------
 The sign-off figures come from ``signoff run signoff/ota1.toml`` on the layout of this revision. DRC has no
 violation, and LVS matches 64 devices and 15 ports after parallel units are merged. The extraction adds
-2,433 fF of wiring capacitance, against the 82 fF of wire-load estimates that the schematic carried, and gp
-alone has 200 fF. ``layout/rules.py`` reports no violation of either rule it measures.
+2,637 fF of wiring capacitance, against the 82 fF of wire-load estimates that the schematic carried, and gp
+alone has 207 fF. ``layout/rules.py`` reports no violation of either rule it measures.
 
 .. list-table:: ota1_alone, extracted OTA1, ``signoff run signoff/ota1.toml``
    :header-rows: 1
@@ -170,13 +178,13 @@ alone has 200 fF. ``layout/rules.py`` reports no violation of either rule it mea
      - ff_cold
    * - DC gain (at least 60 dB)
      - 69.05
-     - 65.87
+     - 65.88
      - 63.80
      - 73.09
 
 The modulator benches were run on the extracted OTA1 with ``signoff sim signoff/modulator.toml BENCH
 --corner C -j 1``, one corner at a time, the other cells as schematics. PSRR ran 5 mismatch samples
-(``--samples 5``). Each run folder is under ``build/layout-runs/``, named ``BENCH.CORNER``.
+(``--samples 5``). The run folders are under ``build/layout-runs/``, named ``BENCH.CORNER.v2``.
 
 .. list-table:: Extracted OTA1 in the modulator benches
    :header-rows: 1
@@ -187,39 +195,39 @@ The modulator benches were run on the extracted OTA1 with ``signoff sim signoff/
      - ss_hot
      - Status
    * - ota1_loop, pm_deg (at least 60)
-     - 38.18
-     - 94.52
+     - 40.71
+     - 94.37
      - missed at ff_cold
    * - ota1_loop, cm_pm_deg (at least 45)
-     - 58.47
-     - 65.24
+     - 59.25
+     - 65.65
      - met
    * - settle, t_settle_ns (at most 100)
-     - 45.54
-     - 73.87
+     - 45.14
+     - 75.29
      - met
    * - psrr, psrr_db, worst of 5 samples (at least 40)
-     - 45.04
-     - 43.23
+     - 59.31
+     - 48.46
      - met
 
-The differential margin at ff_cold is taken in p1, where the extracted return ratio crosses one at 117 MHz.
+The differential margin at ff_cold is taken in p1, where the extracted return ratio crosses one at 113 MHz.
 The return ratio of this OTA stays within about 1 dB of one from 40 to 200 MHz on the schematic as well.
 The schematic (``ota1_loop.ff_cold.schematic``) reads 89.9 deg at its first crossing, 63 MHz, but the
 ratio rises above one again and last crosses it near 224 MHz, where the margin is about -12 deg. The bench
 reads only the first crossing, so the schematic figure overstates the margin and the extracted figure
-depends on whether the wiring lifts the ratio above one in that range. Removing the wiring capacitance of
-gp and gn from the extracted netlist took the margin to 2.2 deg, removing that of sp and sn gave 80.4 deg,
-and grounding every coupling capacitor gave 33.7 deg, so the result is set by the compensation network and
-not by one coupling. The row is open in ``signoff/pending``.
+depends on whether the wiring lifts the ratio above one in that range. On the first routing, removing the
+wiring capacitance of gp and gn from the extracted netlist took the margin to 2.2 deg, removing that of sp
+and sn gave 80.4 deg, and grounding every coupling capacitor gave 33.7 deg, so the result is set by the
+compensation network and not by one coupling. The row is open in ``signoff/pending``.
 
-The supply rejection at ss_hot fell from 52.79 dB (schematic, the same 5 samples) to 43.23 dB. The wiring
-of the two halves is not symmetric. For example gp has 20.5 fF to vdd and 25.5 fF to pcas where gn has
-15.0 fF and 16.9 fF, and sp has 21.1 fF to vdd where sn has 13.7 fF. With every wiring capacitor of the
-extracted netlist split equally between a net pair and its mirror (a scratch netlist, run
-``try/psrr_mirrored``), the same 5
-samples read 52.08 dB, which places the loss in the unequal routing. Mirrored tracks for the two halves
-are the next step.
+The first routing gave each net its track in the order of first use, and its supply rejection at ss_hot was
+43.23 dB, against 52.79 dB on the schematic for the same 5 samples (``psrr.ss_hot`` and
+``psrr.ss_hot.schematic``). gp had 20.5 fF to vdd and 25.5 fF to pcas where gn had 15.0 fF and 16.9 fF.
+Splitting every wiring capacitor of that extraction equally between a net pair and its mirror (a scratch
+netlist, run ``try/psrr_mirrored``) restored 52.08 dB, which placed the loss in the routing. With the
+mirrored tracks gp has 14.7 fF to vdd and 17.1 fF to pcas, gn 15.0 fF and 16.8 fF, and the same samples
+read 48.46 dB.
 
 Planted layout fault
 --------------------
