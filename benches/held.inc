@@ -27,14 +27,26 @@ rin vin_src vinn 500
 iref vdd iref dc 10u pwl(0 0 1u 10u)
 rref vdd iref 10meg
 
-* clock: p1 through the ramp, six cycles with 1 ns edges, then held high (p1) or low (p2)
+* clock: p1 through the ramp, sixteen cycles with 1 ns edges, then held high (p1) or low (p2)
+* at ss_cold the common mode of ota2 takes more than six cycles to settle after the ramp, and a held
+* state taken earlier gave no operating point
 vclk clk_src 0 dc {hold*vdd} pwl(0 0 1u {vdd}
 + {t0} {vdd} {t0+1n} 0 {t0+0.5*tper} 0 {t0+0.5*tper+1n} {vdd}
-+ {t0+tper} {vdd} {t0+tper+1n} 0 {t0+1.5*tper} 0 {t0+1.5*tper+1n} {vdd}
++ {t0+1*tper} {vdd} {t0+1*tper+1n} 0 {t0+1.5*tper} 0 {t0+1.5*tper+1n} {vdd}
 + {t0+2*tper} {vdd} {t0+2*tper+1n} 0 {t0+2.5*tper} 0 {t0+2.5*tper+1n} {vdd}
 + {t0+3*tper} {vdd} {t0+3*tper+1n} 0 {t0+3.5*tper} 0 {t0+3.5*tper+1n} {vdd}
 + {t0+4*tper} {vdd} {t0+4*tper+1n} 0 {t0+4.5*tper} 0 {t0+4.5*tper+1n} {vdd}
-+ {t0+5*tper} {vdd} {t0+5*tper+1n} 0 {t0+5.5*tper} 0 {t0+5.5*tper+1n} {hold*vdd})
++ {t0+5*tper} {vdd} {t0+5*tper+1n} 0 {t0+5.5*tper} 0 {t0+5.5*tper+1n} {vdd}
++ {t0+6*tper} {vdd} {t0+6*tper+1n} 0 {t0+6.5*tper} 0 {t0+6.5*tper+1n} {vdd}
++ {t0+7*tper} {vdd} {t0+7*tper+1n} 0 {t0+7.5*tper} 0 {t0+7.5*tper+1n} {vdd}
++ {t0+8*tper} {vdd} {t0+8*tper+1n} 0 {t0+8.5*tper} 0 {t0+8.5*tper+1n} {vdd}
++ {t0+9*tper} {vdd} {t0+9*tper+1n} 0 {t0+9.5*tper} 0 {t0+9.5*tper+1n} {vdd}
++ {t0+10*tper} {vdd} {t0+10*tper+1n} 0 {t0+10.5*tper} 0 {t0+10.5*tper+1n} {vdd}
++ {t0+11*tper} {vdd} {t0+11*tper+1n} 0 {t0+11.5*tper} 0 {t0+11.5*tper+1n} {vdd}
++ {t0+12*tper} {vdd} {t0+12*tper+1n} 0 {t0+12.5*tper} 0 {t0+12.5*tper+1n} {vdd}
++ {t0+13*tper} {vdd} {t0+13*tper+1n} 0 {t0+13.5*tper} 0 {t0+13.5*tper+1n} {vdd}
++ {t0+14*tper} {vdd} {t0+14*tper+1n} 0 {t0+14.5*tper} 0 {t0+14.5*tper+1n} {vdd}
++ {t0+15*tper} {vdd} {t0+15*tper+1n} 0 {t0+15.5*tper} 0 {t0+15.5*tper+1n} {hold*vdd})
 rclk clk_src clk 50
 
 * bench logic for v, changing in p1 as the latch does
@@ -42,12 +54,22 @@ rclk clk_src clk 50
 vq q_src 0 dc {qhold*vdd} pwl(0 0
 + {t0+0.5*tper+tq} 0 {t0+0.5*tper+tq+1n} {vdd} {t0+1.5*tper+tq} {vdd} {t0+1.5*tper+tq+1n} 0
 + {t0+2.5*tper+tq} 0 {t0+2.5*tper+tq+1n} {vdd} {t0+3.5*tper+tq} {vdd} {t0+3.5*tper+tq+1n} 0
-+ {t0+4.5*tper+tq} 0 {t0+4.5*tper+tq+1n} {qhold*vdd})
++ {t0+4.5*tper+tq} 0 {t0+4.5*tper+tq+1n} {vdd} {t0+5.5*tper+tq} {vdd} {t0+5.5*tper+tq+1n} 0
++ {t0+6.5*tper+tq} 0 {t0+6.5*tper+tq+1n} {vdd} {t0+7.5*tper+tq} {vdd} {t0+7.5*tper+tq+1n} 0
++ {t0+8.5*tper+tq} 0 {t0+8.5*tper+tq+1n} {vdd} {t0+9.5*tper+tq} {vdd} {t0+9.5*tper+tq+1n} 0
++ {t0+10.5*tper+tq} 0 {t0+10.5*tper+tq+1n} {vdd} {t0+11.5*tper+tq} {vdd} {t0+11.5*tper+tq+1n} 0
++ {t0+12.5*tper+tq} 0 {t0+12.5*tper+tq+1n} {vdd} {t0+13.5*tper+tq} {vdd} {t0+13.5*tper+tq+1n} 0
++ {t0+14.5*tper+tq} 0 {t0+14.5*tper+tq+1n} {qhold*vdd})
 rq q_src q 50
 vqb qb_src 0 dc {(1 - qhold)*vdd} pwl(0 0 1u {vdd}
 + {t0+0.5*tper+tq} {vdd} {t0+0.5*tper+tq+1n} 0 {t0+1.5*tper+tq} 0 {t0+1.5*tper+tq+1n} {vdd}
 + {t0+2.5*tper+tq} {vdd} {t0+2.5*tper+tq+1n} 0 {t0+3.5*tper+tq} 0 {t0+3.5*tper+tq+1n} {vdd}
-+ {t0+4.5*tper+tq} {vdd} {t0+4.5*tper+tq+1n} {(1 - qhold)*vdd})
++ {t0+4.5*tper+tq} {vdd} {t0+4.5*tper+tq+1n} 0 {t0+5.5*tper+tq} 0 {t0+5.5*tper+tq+1n} {vdd}
++ {t0+6.5*tper+tq} {vdd} {t0+6.5*tper+tq+1n} 0 {t0+7.5*tper+tq} 0 {t0+7.5*tper+tq+1n} {vdd}
++ {t0+8.5*tper+tq} {vdd} {t0+8.5*tper+tq+1n} 0 {t0+9.5*tper+tq} 0 {t0+9.5*tper+tq+1n} {vdd}
++ {t0+10.5*tper+tq} {vdd} {t0+10.5*tper+tq+1n} 0 {t0+11.5*tper+tq} 0 {t0+11.5*tper+tq+1n} {vdd}
++ {t0+12.5*tper+tq} {vdd} {t0+12.5*tper+tq+1n} 0 {t0+13.5*tper+tq} 0 {t0+13.5*tper+tq+1n} {vdd}
++ {t0+14.5*tper+tq} {vdd} {t0+14.5*tper+tq+1n} {(1 - qhold)*vdd})
 rqb qb_src qb 50
 vcompclk compclk 0 dc 0
 

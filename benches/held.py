@@ -16,6 +16,8 @@ FCLK = re.compile(r"(?im)^\.param\s+fclk\s*=\s*([-+0-9.eE]+)\s*$")
 PHASES = {"p1": 1, "p2": 0}
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 TIMEOUT = 1800
+# clock cycles of held.inc before its hold
+CYCLES = 16
 
 
 class BadRun(Exception):
@@ -28,7 +30,7 @@ def settle_times(header_text):
     if not found:
         raise BadRun("the header sets no fclk")
     period = 1 / float(found[1])
-    stop = 1.5e-6 + 6 * period
+    stop = 1.5e-6 + CYCLES * period
     return stop - 20e-9, stop
 
 

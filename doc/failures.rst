@@ -100,7 +100,7 @@ Held-phase operating points by retry
 -------------------------------------
 The held-phase decks searched their operating point by gmin and source stepping, and a failed run was tried
 again with another shunt or gmin, so different corners and samples were measured by different circuits. Each
-held deck now follows a transient from the supply ramp with the real clock into its held phase (six cycles
+held deck now follows a transient from the supply ramp with the real clock into its held phase (sixteen cycles
 with v alternating, so x1 ends near zero), takes every node voltage at its end as a .nodeset, and finds its
 operating point by direct iteration from there. gmin and source stepping are switched off, and a log that shows
 any fallback fails the bench. ota1_ol, ota2_ol, noise and both loop benches converge this way at tt, ss_cold,
@@ -137,3 +137,13 @@ rppd models these totals are not the sum of the sources, and their sum exceeded 
 times over. The per-source input noise values repeat the output noise. The noise bench therefore reads the
 sources alone, checks that they add up to the circuit total, and splits the in-band input noise by each
 source's share of the output noise.
+
+Held state taken during start-up at ss_cold
+-------------------------------------------
+With wire-load estimates on the clock phases, ota1_ol found no operating point at ss_cold. Its held deck took
+the node voltages six cycles after the supply ramp, while the output common mode of OTA2 was still moving
+(0.28 V and 0.33 V on x2p and x2n, and falling), and direct iteration from that state diverged. The same deck
+on the cells without the clock wire loads started from x2 at 0.89 V and 0.75 V and converged, so the
+six-cycle state was near the edge for both. The held decks now run sixteen cycles before the hold, and
+ota1_ol converges at ss_cold with the clock wire loads (65.87 dB, ``signoff sim signoff/modulator.toml
+ota1_ol --corner ss_cold``, schematic).

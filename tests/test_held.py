@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -7,10 +8,19 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import held  # noqa: E402
 
 
-def test_settle_window_ends_six_clock_periods_after_the_ramp():
+def test_settle_window_ends_sixteen_clock_periods_after_the_ramp():
     start, stop = held.settle_times("* corner\n.param vdd=1.2\n.param fclk=2560000.0\n")
-    assert stop == pytest.approx(1.5e-6 + 6 / 2.56e6)
+    assert stop == pytest.approx(1.5e-6 + 16 / 2.56e6)
     assert stop - start == pytest.approx(20e-9)
+
+
+def test_held_deck_clocks_as_many_cycles_as_the_window_assumes():
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", "held.inc")) as stream:
+        deck = stream.read()
+    clock = deck[deck.index("vclk clk_src"):deck.index("rclk clk_src")]
+    rising = re.findall(r"\{t0\+(\d+)\.5\*tper\+1n\}", clock)
+    assert [int(cycle) for cycle in rising] == list(range(held.CYCLES))
+    assert clock.rstrip().endswith("{hold*vdd})")
 
 
 def test_settle_window_needs_the_clock_frequency():
