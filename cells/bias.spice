@@ -37,4 +37,15 @@ xrdiv2 div1 vcmi vss rppd w=0.5u l=192u
 xrdiv3 vcmi vcm vss rppd w=0.5u l=192u
 xcvcmi vcmi vss cap_cmim w=31.6u l=31.6u
 
+* wire load estimates
+xwnref nref vss cparasitic c=2f
+xwrpbias rpbias vss cparasitic c=2f
+xwnpbias npbias vss cparasitic c=2f
+xwrpcas1 rpcas1 vss cparasitic c=2f
+xwrpcas2 rpcas2 vss cparasitic c=2f
+xwrpcas3 rpcas3 vss cparasitic c=2f
+xwrnb2 rnb2 vss cparasitic c=2f
+xwdnbias2 dnbias2 vss cparasitic c=2f
+xwdiv1 div1 vss cparasitic c=2f
+
 .ends bias

@@ -94,4 +94,44 @@ xp2dbstage2n p2dbstage2 p2dbpass vss vss sg13_lv_nmos w=1.5u l=0.13u
 xp2dbdriverp p2db p2dbstage2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8
 xp2dbdrivern p2db p2dbstage2 vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 
+* wire load estimates
+* each phase line runs along both integrators and the comparator
+xwp1 p1 vss cparasitic c=40f
+xwp1b p1b vss cparasitic c=40f
+xwp1d p1d vss cparasitic c=40f
+xwp1db p1db vss cparasitic c=40f
+xwp2 p2 vss cparasitic c=40f
+xwp2b p2b vss cparasitic c=40f
+xwp2d p2d vss cparasitic c=40f
+xwp2db p2db vss cparasitic c=40f
+xwclkb clkb vss cparasitic c=2f
+xwp1select p1select vss cparasitic c=2f
+xwp2select p2select vss cparasitic c=2f
+xwselect1mid select1mid vss cparasitic c=2f
+xwselect2mid select2mid vss cparasitic c=2f
+xwp1shift1 p1shift1 vss cparasitic c=2f
+xwp1shift p1shift vss cparasitic c=2f
+xwp2shift1 p2shift1 vss cparasitic c=2f
+xwp2shift p2shift vss cparasitic c=2f
+xwp1late1 p1late1 vss cparasitic c=2f
+xwp1late p1late vss cparasitic c=2f
+xwp2late1 p2late1 vss cparasitic c=2f
+xwp2late p2late vss cparasitic c=2f
+xwp1stage1 p1stage1 vss cparasitic c=2f
+xwp1stage2 p1stage2 vss cparasitic c=2f
+xwp1bpass p1bpass vss cparasitic c=2f
+xwp1bstage2 p1bstage2 vss cparasitic c=2f
+xwp1dstage1 p1dstage1 vss cparasitic c=2f
+xwp1dstage2 p1dstage2 vss cparasitic c=2f
+xwp1dbpass p1dbpass vss cparasitic c=2f
+xwp1dbstage2 p1dbstage2 vss cparasitic c=2f
+xwp2stage1 p2stage1 vss cparasitic c=2f
+xwp2stage2 p2stage2 vss cparasitic c=2f
+xwp2bpass p2bpass vss cparasitic c=2f
+xwp2bstage2 p2bstage2 vss cparasitic c=2f
+xwp2dstage1 p2dstage1 vss cparasitic c=2f
+xwp2dstage2 p2dstage2 vss cparasitic c=2f
+xwp2dbpass p2dbpass vss cparasitic c=2f
+xwp2dbstage2 p2dbstage2 vss cparasitic c=2f
+
 .ends clockgen

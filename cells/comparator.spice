@@ -22,11 +22,6 @@ xresetln latchn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xresetdp drainp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xresetdn drainn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-cwirelp latchp vss 2f $ wire load estimate
-cwireln latchn vss 2f $ wire load estimate
-cwiredp drainp vss 1f $ wire load estimate
-cwiredn drainn vss 1f $ wire load estimate
-
 * output buffers
 * buffer the latch before the set-reset gates: their input load depends on the stored state, and unbuffered it gave more than 1 mV of hysteresis
 xbufferp1 bufferp latchp vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -48,5 +43,18 @@ xqbpull1 qb resetb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xqbpull2 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u
 xqbsink1 qb resetb qbmid vss sg13_lv_nmos w=1u l=0.13u
 xqbsink2 qbmid q vss vss sg13_lv_nmos w=1u l=0.13u
+
+* wire load estimates
+xwtail tail vss cparasitic c=2f
+xwdrainp drainp vss cparasitic c=1f
+xwdrainn drainn vss cparasitic c=1f
+xwlatchp latchp vss cparasitic c=2f
+xwlatchn latchn vss cparasitic c=2f
+xwbufferp bufferp vss cparasitic c=1f
+xwbuffern buffern vss cparasitic c=1f
+xwsetb setb vss cparasitic c=1f
+xwresetb resetb vss cparasitic c=1f
+xwqmid qmid vss cparasitic c=0.5f
+xwqbmid qbmid vss cparasitic c=0.5f
 
 .ends comparator
