@@ -25,7 +25,7 @@ ron:
 
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSINGS := x_slow_cold x_fast_hot_low x_slow_bcs x_fast_wcs
-CROSSING_BENCHES := ota1_ol ota2_ol ota1_loop ota2_loop settle noise psrr switch_ron
+CROSSING_BENCHES := ota1_ol ota2_ol ota1_loop ota2_loop settle noise psrr switch_ron comparator clockgen bias
 JOBS ?= 4
 
 # every bench at every crossing, one ngspice thread each; a failed run is listed and fails the target

@@ -31,22 +31,7 @@ xwire_n inn vss cparasitic c=10f
 xdut vdd vss inp inn clk q qb comparator
 
 * next stage: the dac gates of sc1 and sc2 on q and qb, their wiring, and the bench inverter on dout
-xsc1_nand_p q vss vss vss sg13_lv_nmos w=1u l=0.13u
-xsc1_nand_pp vdd q vdd vdd sg13_lv_pmos w=1u l=0.13u
-xsc1_nor_p q vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsc1_nor_pp vdd q vdd vdd sg13_lv_pmos w=2u l=0.13u
-xsc2_nand_p q vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsc2_nand_pp vdd q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsc2_nor_p q vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsc2_nor_pp vdd q vdd vdd sg13_lv_pmos w=1u l=0.13u
-xsc1_nand_n qb vss vss vss sg13_lv_nmos w=1u l=0.13u
-xsc1_nand_np vdd qb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xsc1_nor_n qb vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsc1_nor_np vdd qb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xsc2_nand_n qb vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsc2_nand_np vdd qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xsc2_nor_n qb vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsc2_nor_np vdd qb vdd vdd sg13_lv_pmos w=1u l=0.13u
+.include decision_loads.inc
 xwire_q q vss cparasitic c=15f
 xwire_qb qb vss cparasitic c=15f
 xload_p q_b q vdd vdd sg13_lv_pmos w=1u l=0.13u

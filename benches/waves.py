@@ -103,6 +103,16 @@ def crossing(time, signal, level, rising=True, after=-math.inf):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def crossings(time, signal, level):
+    """Every rising and every falling crossing of level, interpolated, as two arrays."""
+    above = signal > level
+    found = []
+    for edges in (np.nonzero(above[1:] & ~above[:-1])[0], np.nonzero(~above[1:] & above[:-1])[0]):
+        t0, t1, v0, v1 = time[edges], time[edges + 1], signal[edges], signal[edges + 1]
+        found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found[0], found[1]
+
+
 def average_power(time, sources, start, stop):
     """Mean power delivered by the sources over [start, stop]. Each source is (volts, amps into its + node)."""
     if not time[0] <= start < stop <= time[-1]:

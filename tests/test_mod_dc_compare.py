@@ -1,0 +1,67 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import mod_dc  # noqa: E402
+import waves  # noqa: E402
+
+PERIOD = 1 / 2.56e6
+CYCLES = mod_dc.FIRST + mod_dc.COUNT
+
+
+def write_run(path, flip=None, x1_scale=1.0, x2_scale=1.0):
+    """A run with a known bitstream (three ones and a zero, repeated) and sine-like integrator outputs.
+    dout switches 20 ns after each rising edge; flip inverts one cycle's bit."""
+    time = np.arange(0, mod_dc.START + (CYCLES + 1) * PERIOD, 2e-9)
+    cycle = np.floor((time - mod_dc.START - 20e-9) / PERIOD).astype(int)
+    pattern = np.where(np.arange(CYCLES + 2) % 4 == 3, 0.0, 1.2)
+    if flip is not None:
+        pattern[flip] = 1.2 - pattern[flip]
+    dout = np.where(cycle >= 0, pattern[np.clip(cycle, 0, CYCLES + 1)], 0.0)
+    x1 = x1_scale * 0.2 * np.sin(2 * np.pi * time / (7 * PERIOD))
+    x2 = x2_scale * 0.1 * np.cos(2 * np.pi * time / (5 * PERIOD))
+    columns = [time, dout, np.full_like(time, 1.2), 0.6 + x1 / 2, 0.6 - x1 / 2, 0.6 + x2 / 2, 0.6 - x2 / 2]
+    names = ["time", "v(dout)", "v(vdd)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+    return str(path)
+
+
+def test_equal_runs_agree(tmp_path):
+    reference = write_run(tmp_path / "reference.txt")
+    result = mod_dc.compare(reference, reference, PERIOD)
+    assert result["first"] is None
+    assert result["window_differ"] == 0
+    assert result["peaks"]["x1"][0] == pytest.approx(0.2, rel=1e-3)
+    assert result["peaks"]["x2"][0] == pytest.approx(0.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("flip, in_window", [(10, 0), (100, 1)])
+def test_first_differing_cycle(tmp_path, flip, in_window):
+    reference = write_run(tmp_path / "reference.txt")
+    run = write_run(tmp_path / "run.txt", flip=flip)
+    result = mod_dc.compare(reference, run, PERIOD)
+    assert result["first"] == flip
+    assert result["window_differ"] == in_window
+    assert result["x2_at_edge"][0] == pytest.approx(0.1 * np.cos(2 * np.pi * (mod_dc.START + flip * PERIOD) / (5 * PERIOD)), abs=1e-4)
+
+
+@pytest.mark.parametrize("x1_scale, x2_scale", [(1.02, 0.99), (0.99, 1.02)])
+def test_peaks_of_each_integrator(tmp_path, x1_scale, x2_scale):
+    reference = write_run(tmp_path / "reference.txt")
+    run = write_run(tmp_path / "run.txt", x1_scale=x1_scale, x2_scale=x2_scale)
+    peaks = mod_dc.compare(reference, run, PERIOD)["peaks"]
+    assert peaks["x1"][1] / peaks["x1"][0] == pytest.approx(x1_scale, rel=1e-3)
+    assert peaks["x2"][1] / peaks["x2"][0] == pytest.approx(x2_scale, rel=1e-3)
+
+
+def test_short_or_missing_run_fails(tmp_path):
+    reference = write_run(tmp_path / "reference.txt")
+    lines = open(reference).read().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(waves.BadWaveform):
+        mod_dc.compare(reference, str(tmp_path / "short.txt"), PERIOD)
+    with pytest.raises(waves.BadWaveform):
+        mod_dc.compare(reference, str(tmp_path / "absent.txt"), PERIOD)
