@@ -73,10 +73,10 @@ def run_held(path, phase):
 
 
 def main():
-    """python3 bias.py DECK: the bias figures on the operating point held in p1."""
-    if len(sys.argv) != 2:
-        raise BadOperatingPoint("usage: bias.py DECK")
-    report(run_held(sys.argv[1], "p1"))
+    """python3 bias.py DECK PHASE: the bias figures on the operating point held in PHASE."""
+    if len(sys.argv) != 3 or sys.argv[2] not in held.PHASES:
+        raise BadOperatingPoint("usage: bias.py DECK p1|p2")
+    report(run_held(sys.argv[1], sys.argv[2]))
 
 
 def report(folder):

@@ -71,6 +71,6 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_deck_argument_fails(monkeypatch):
-    monkeypatch.setattr(sys, "argv", ["bias.py"])
+    monkeypatch.setattr(sys, "argv", ["bias.py", "benches/bias.sp", "p3"])
     with pytest.raises(bias.BadOperatingPoint):
         bias.main()
