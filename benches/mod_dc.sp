@@ -4,8 +4,8 @@
 .param din=0.3 vdd=1.2 vcm=0.6 vrefp=0.9 vrefn=0.3 fclk=2.56e6
 .param tper={1/fclk} tstart=2u ncycles=320
 
-* reltol of 1e-3 stopped on "timestep too small" at p1 edges, and a raised charge tolerance let the comparator
-* latch flip between time points; 3e-4 is the loosest setting that ran through
+* reltol of 1e-3, or trtol above 7, stopped on "timestep too small" at phase edges, and a raised charge
+* tolerance let the comparator latch flip between time points; 3e-4 is the loosest setting that ran through
 .option method=gear reltol=3e-4 abstol=1e-10 vntol=1e-5
 
 * supply, ramped from zero
@@ -42,7 +42,10 @@ xload_p dout_b dout vdd vdd sg13_lv_pmos w=1u l=0.13u
 xload_n dout_b dout vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 .control
+* only what the post-processing reads is kept, which takes the run from 1.8 GB to about 0.2 GB
+save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vdd) vsup#branch vrp#branch vrn#branch vcm#branch vip#branch vin#branch vclk#branch v(vrp_src) v(vrn_src) v(vcm_src) v(vip_src) v(vin_src) v(clk_src) v(vsupply)
 tran 1n 127u 0 5n uic
+rusage all
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -1,0 +1,175 @@
+Simulation cost
+===============
+
+The mod_dc bench simulates the whole modulator on transistors for 320 clock cycles (127 us) from a supply
+ramp, and is the longest bench of the project. Its deck integrates with gear at reltol = 3e-4, abstol = 1e-10,
+vntol = 1e-5, trtol = 7 and a 5 ns maximum step. The deck keeps only the vectors that ``mod_dc.py`` reads,
+and prints ngspice's own statistics (``rusage all``) into each run's log.
+
+Every figure below is from the schematic, at din = 0.5, on the merged cells (OTA1 and the integrator 1
+capacitors doubled). Each run was one ngspice thread started by ``signoff sim`` with its folder under
+``build/simcost/``, and its CPU time is the user time that ``/usr/bin/time -v`` gave for the whole command
+(netlisting and post-processing add about 2 s). The machine was shared with other work, so only runs made at
+the same time compare closely.
+
+Where the time goes
+-------------------
+The deck as landed, at tt (run ``landed_tt``), took 954 s of CPU. It needed 184017 accepted and 78953 rejected
+time points (575 accepted points a cycle, 30 % of all points rejected) and 923196 Newton iterations, 3.5 a
+point. Device evaluation took 88 % of the time, factoring 7 % and solving 1.5 %. Saving every node held
+1.8 GB of memory.
+
+Points per clock cycle, by the time after each clock edge, were counted from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - after the edge
+     - rising edge
+     - falling edge
+   * - 0 to 1 ns
+     - 14.7
+     - 11.3
+   * - 1 to 5 ns
+     - 19.4
+     - 19.5
+   * - 5 to 20 ns
+     - 176.1
+     - 170.6
+   * - 20 to 60 ns
+     - 62.1
+     - 34.5
+   * - 60 ns to the next edge
+     - 37.5
+     - 27.8
+
+Six points in ten fall between 5 and 20 ns after an edge, while the clock generator switches its phase lines
+one after the other and the switches they drive inject charge. Only 16155 points (9 %) were limited by the
+maximum step. The supply ramp took 481 points, and the 64 cycles before the counted window took 20 % of the
+points, which the plan's window requires.
+
+Settings tried
+--------------
+Every setting that loosened the time step stopped with "timestep too small" and trouble at node vdd, each
+time while a phase driver switched. The runs were made at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting (otherwise as landed)
+     - stopped at
+     - run
+   * - reltol = 1e-3, trtol = 20
+     - 8.06 us
+     - ``new_tt``
+   * - reltol = 1e-3, trtol = 20, itl4 = 50
+     - 8.06 us
+     - ``v2.tt``
+   * - reltol = 1e-3
+     - 7.09 us
+     - ``v3.tt``
+   * - reltol = 1e-3, rshunt = 1e12
+     - 4.36 us
+     - ``v5.tt``
+   * - trtol = 20, 20 ns maximum step
+     - 12.95 us
+     - ``v1.tt``
+   * - trtol = 20
+     - 3.58 us
+     - ``v4.tt``
+   * - trtol = 20 with gmin = 1e-10, with pivrel = 1e-2, or with KLU
+     - 3.58 us, 3.58 us, 2.01 us
+     - ``q6``, ``q7``, ``q1``
+   * - trtol = 10
+     - 40.29 us
+     - ``c1.tt``
+
+A scratch copy of the trtol = 20 run with ideal resistors in place of the rppd resistors stopped as well, at
+5.14 us, so the resistor model is not the cause. The cause was not found.
+
+Settings that kept the landed tolerances ran through, but saved little. Over the first 12 us, KLU took 7 %
+more time than the default solver (runs ``q2`` and ``q3``), trapezoidal integration needed 4 % fewer points
+(``q4``), and raising vntol to 1e-4 or abstol to 1e-9 changed the iterations by 1 to 2 %
+(``q9``, ``q10``). A 20 ns maximum step over the whole run removed 6 % of the accepted points and 2 % of the
+iterations (``c2.tt``, 926 s of CPU, run beside other runs but not beside the landed deck), and moved the first differing decision from
+cycle 137 to cycle 25. It was not kept.
+
+Time
+----
+The landed deck and the current deck were run at the same time at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - CPU time
+     - accepted points
+     - rejected points
+     - iterations
+     - memory
+     - run
+   * - as landed
+     - 954 s
+     - 184017
+     - 78953
+     - 923196
+     - 1.84 GB
+     - ``landed_tt2``
+   * - current
+     - 945 s
+     - 184017
+     - 78953
+     - 923196
+     - 0.23 GB
+     - ``new_tt2``
+
+CPU time is user plus system time. The current deck differs from the landed one only in the vectors that it
+keeps, so both solve the same time points and give the same figures, and it saves 1 % of the CPU time and
+seven eighths of the memory. It does not reach the third of the landed CPU time that the design review asked for. That needs
+about three times fewer points, which only a looser time step gives, and every looser time step stopped.
+
+Accuracy
+--------
+Reference runs used the same deck at reltol = 1e-4 with a 1 ns maximum step. The comparison is made by
+``python3 benches/mod_dc.py --compare REFERENCE RUN FCLK``, which reports the first cycle whose decision
+differs, the differing decisions in the counted window (cycles 64 to 319), each integrator's peak
+differential output in the window, and x2 at the decision edge of the first differing cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run against its reference
+     - corner
+     - first differing cycle
+     - differing in the window
+     - x2 at that edge, reference and run
+     - x1 peak
+     - x2 peak
+   * - ``landed_tt`` against ``ref_tt``
+     - tt
+     - 137
+     - 38 of 256
+     - -1.158 mV and 9.371 mV
+     - 410.89 and 409.88 mV (-0.25 %)
+     - 208.64 and 205.54 mV (-1.49 %)
+   * - ``c2.tt`` against ``ref_tt``
+     - tt
+     - 25
+     - 46 of 256
+     - -0.685 mV and 0.424 mV
+     - 410.89 and 409.73 mV (-0.28 %)
+     - 208.64 and 205.64 mV (-1.44 %)
+   * - @SS_ROW@
+
+The density over the window is 0.5 in every run at tt, and the reference and the landed deck read the same
+start-up time (3.6341 us). The integrator peaks agree within 2 %. The decisions do not agree bit for bit,
+even for the landed deck. Sampled at each rising clock edge, x2 of the landed deck drifts away from the
+reference by a growing amount (0.85 mV within the first 32 cycles, 9.1 mV by cycle 127, and x1 by
+0.28 mV), until a decision near zero flips at cycle 137, where the reference reads x2 = -1.16 mV. At din = 0.5
+the loop repeats a short pattern, so a small difference in integrator charge moves the cycles at which
+x2 comes close to zero. Whether the reference itself has converged was not checked with a tighter run.
+
+Not run
+-------
+The landed deck was not run at ss_cold. No tighter reference than reltol = 1e-4 with a 1 ns step was run.
+No setting was tried at a corner other than tt. Every run used din = 0.5 only.
