@@ -61,11 +61,21 @@ are the specification's. Unless noted, the run is `signoff run signoff/modulator
 | power at tt | at most 0.6 mW | 0.315 mW | tt | met on the schematic |
 | in-band noise, an estimate from .noise (stretch) | at most 15 uV | 17.7 uV | ss_hot | missed (stretch, gates nothing) |
 | SNDR, model agreement, supply spur, sinc3, flow | | | | not built, open |
+| comparator decides +-1 mV after full scale of the other sign | all four decisions | all four | every corner | met on the schematic |
+| comparator delay, clock to q, 1 mV decisions | at most 20 ns | 1.899 ns | ss_cold | met on the schematic |
+| clock generator non-overlap gap, every edge | at least 2 ns | 3.046 ns | ff_cold | met on the schematic |
+| clock generator phase order, every edge | every edge | every edge | every corner | met on the schematic |
+| clock generator supply current with its switch loads, tt | at most 40 uA | 6.235 uA | tt | met on the schematic |
+| bias supply current with the bench current, tt | at most 50 uA | 24.58 uA | tt | met on the schematic |
+| bias cascode headroom (Vds - Vdsat), held in p1 | at least 0 mV | 5.39 mV | ss_hot, xbias.xref_cas | open: no held operating point at ss_cold |
+| vcmi, held in p1 (stretch) | 0.68 to 0.72 V | 0.69986 V | tt and ff_cold | met (stretch); open at ss_cold |
 
 The noise estimate comes from `signoff sim signoff/modulator.toml noise` at each corner: 13.1 uV at ss_cold,
 15.2 uV at ff_cold, 16.7 uV at tt and 17.7 uV at ss_hot, of which 14.6 uV at tt is the sampled (kT/C-like)
 part. The PSRR figures come from `signoff sim signoff/modulator.toml psrr`, 30 fixed-seed mismatch samples at
 each corner; without mismatch the PSRR is 69 dB at tt, set by the held DAC state, which is not symmetric.
+The comparator, clock generator and bias figures come from `signoff sim signoff/modulator.toml BENCH
+--corner C`, one corner at a time.
 
 ## Use
 
@@ -93,7 +103,7 @@ project, and the ota1_gain row must fail with it.
 | folder | contents |
 |---|---|
 | `cells/` | the blocks as SPICE subcircuits |
-| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`) |
+| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`), and `gate_loads.py`, which writes the gate loads of the clock generator and comparator benches from the cells |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the design review table, the notes on design failures and the simulation cost of mod_dc |
