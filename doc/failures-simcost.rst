@@ -22,5 +22,6 @@ OTA1 output common mode in p1 at ss_cold
 In the reference run of mod_dc at ss_cold (din = 0.5, reltol = 1e-4 with a 1 ns step, schematic, run
 dc_ref.ss_cold under build/simcost), the output common mode of OTA1 sat 74 to 98 mV above vcm at the end of
 every p1 to the end of the run, and within 6 mV of it at the end of p2. OTA2's sat 17 to 20 mV above.
-startup_us therefore reads 126.09 us against the 20 us row. At tt the same run reads 3.63 us. The cause
+startup_us therefore reads 126.09 us against the 20 us row, and the mod_dc deck itself reads the same
+(run new_ss_cold). At tt both read 3.63 us. The cause
 was not looked into and no fix is made.

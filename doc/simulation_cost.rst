@@ -85,14 +85,14 @@ time while a phase driver switched. The runs were made at tt:
      - ``c1.tt``
 
 A scratch copy of the trtol = 20 run with ideal resistors in place of the rppd resistors stopped as well, at
-5.14 us, so the resistor model is not the cause. The cause was not found.
+5.14 us, so the resistor model alone does not cause it. The cause was not found.
 
 Settings that kept the landed tolerances ran through, but saved little. Over the first 12 us, KLU took 7 %
 more time than the default solver (runs ``q2`` and ``q3``), trapezoidal integration needed 4 % fewer points
-(``q4``), and raising vntol to 1e-4 or abstol to 1e-9 changed the iterations by 1 to 2 %
-(``q9``, ``q10``). A 20 ns maximum step over the whole run removed 6 % of the accepted points and 2 % of the
-iterations (``c2.tt``, 926 s of CPU, run beside other runs but not beside the landed deck), and moved the first differing decision from
-cycle 137 to cycle 25. It was not kept.
+(``q4``), and raising vntol to 1e-4 or abstol to 1e-9 changed the iterations by 1 to 2 % (``q9``, ``q10``).
+A 20 ns maximum step over the whole run removed 6 % of the accepted points and 2 % of the iterations, and
+moved the first differing decision from cycle 137 to cycle 25 (``c2.tt``, 926 s of CPU, not run beside the
+landed deck). It was not kept.
 
 Time
 ----
@@ -159,17 +159,30 @@ differential output in the window, and x2 at the decision edge of the first diff
      - -0.685 mV and 0.424 mV
      - 410.89 and 409.73 mV (-0.28 %)
      - 208.64 and 205.64 mV (-1.44 %)
-   * - @SS_ROW@
+   * - ``new_ss_cold`` against ``dc_ref.ss_cold``
+     - ss_cold
+     - 7
+     - 20 of 256
+     - -132.8 mV and 494.5 mV
+     - 410.98 and 471.04 mV (+14.6 %)
+     - 206.47 and 211.47 mV (+2.4 %)
 
 The density over the window is 0.5 in every run at tt, and the reference and the landed deck read the same
-start-up time (3.6341 us). The integrator peaks agree within 2 %. The decisions do not agree bit for bit,
+start-up time (3.6341 us). The current deck solves the same points as the landed one (``new_tt2`` and
+``landed_tt2``), so the landed row holds for it. At tt the integrator peaks agree within 2 %. The decisions do not agree bit for bit,
 even for the landed deck. Sampled at each rising clock edge, x2 of the landed deck drifts away from the
 reference by a growing amount (0.85 mV within the first 32 cycles, 9.1 mV by cycle 127, and x1 by
 0.28 mV), until a decision near zero flips at cycle 137, where the reference reads x2 = -1.16 mV. At din = 0.5
 the loop repeats a short pattern, so a small difference in integrator charge moves the cycles at which
 x2 comes close to zero. Whether the reference itself has converged was not checked with a tighter run.
 
+At ss_cold the current deck (run ``new_ss_cold``, 1624 s of CPU, 302294 accepted and 139984 rejected points)
+and its reference (``dc_ref.ss_cold``, 2387 s) part during start-up, at cycle 7, where x2 differs by 0.6 V.
+Both read a density of 0.5 and a start-up of 126.09 us, but the x1 peak in the window differs by 14.6 %, so
+the deck misses the 2 % accuracy aim at ss_cold.
+
 Not run
 -------
-The landed deck was not run at ss_cold. No tighter reference than reltol = 1e-4 with a 1 ns step was run.
-No setting was tried at a corner other than tt. Every run used din = 0.5 only.
+The landed deck was not run at ss_cold, because it solves the same points as the current deck. No tighter
+reference than reltol = 1e-4 with a 1 ns step was run. No setting was tried at a corner other than tt, and
+every run used din = 0.5 only.
