@@ -57,7 +57,7 @@ are the specification's. Unless noted, the run is `signoff run signoff/modulator
 | OTA2 common-mode loop margin | at least 45 deg | 44.87 deg | ff_cold, local loop, p1 | missed, open |
 | density error at +-0.5 of full scale, 256 cycles | at most 0.04 | 0 | every corner | met on the schematic |
 | density error at -0.75, 0 and +0.75, tt | at most 0.04 | 0 | tt | met on the schematic |
-| start-up | at most 20 us | 5.59 us | ss_cold | met on the schematic |
+| start-up | at most 20 us | 126.09 us | ss_cold, din = 0.5 | missed, open: OTA1's output common mode sits 74 to 98 mV above vcm at the end of p1 (`signoff sim` run, mod_dc at ss_cold) |
 | power at tt | at most 0.6 mW | 0.315 mW | tt | met on the schematic |
 | in-band noise, an estimate from .noise (stretch) | at most 15 uV | 17.7 uV | ss_hot | missed (stretch, gates nothing) |
 | SNDR, model agreement, supply spur, sinc3, flow | | | | not built, open |
