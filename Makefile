@@ -36,7 +36,7 @@ CROSSING_BENCHES := ota1_ol ota2_ol ota1_loop ota2_loop settle noise psrr switch
 JOBS ?= 4
 
 # every bench at every crossing, one ngspice thread each; a failed run is listed and fails the target
-crossings:
+crossings: layout
 	@mkdir -p build/crossings && rm -f build/crossings/failed.txt
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 -j 1 \
