@@ -17,28 +17,6 @@ echo "current nbias2 $&current_nbias2" >> bias.txt
 let level_vcmi = v(vcmi)
 echo "level vcmi $&level_vcmi" >> bias.txt
 
-* cascodes on pcas, and the bias block's own
-* psp reports vds and vdss of a pmos with the nmos sign
-let vds_ota1_cas_p = @n.xota1.xcas_p.nsg13_lv_pmos[vds]
-let vdss_ota1_cas_p = @n.xota1.xcas_p.nsg13_lv_pmos[vdss]
-echo "cascode xota1.xcas_p $&vds_ota1_cas_p $&vdss_ota1_cas_p" >> bias.txt
-let vds_ota1_cas_n = @n.xota1.xcas_n.nsg13_lv_pmos[vds]
-let vdss_ota1_cas_n = @n.xota1.xcas_n.nsg13_lv_pmos[vdss]
-echo "cascode xota1.xcas_n $&vds_ota1_cas_n $&vdss_ota1_cas_n" >> bias.txt
-let vds_ota2_cas_p = @n.xota2.xcas_p.nsg13_lv_pmos[vds]
-let vdss_ota2_cas_p = @n.xota2.xcas_p.nsg13_lv_pmos[vdss]
-echo "cascode xota2.xcas_p $&vds_ota2_cas_p $&vdss_ota2_cas_p" >> bias.txt
-let vds_ota2_cas_n = @n.xota2.xcas_n.nsg13_lv_pmos[vds]
-let vdss_ota2_cas_n = @n.xota2.xcas_n.nsg13_lv_pmos[vdss]
-echo "cascode xota2.xcas_n $&vds_ota2_cas_n $&vdss_ota2_cas_n" >> bias.txt
-let vds_bias_ref_cas = @n.xbias.xref_cas.nsg13_lv_nmos[vds]
-let vdss_bias_ref_cas = @n.xbias.xref_cas.nsg13_lv_nmos[vdss]
-echo "cascode xbias.xref_cas $&vds_bias_ref_cas $&vdss_bias_ref_cas" >> bias.txt
-let vds_bias_pbias_cas = @n.xbias.xpbias_cas.nsg13_lv_nmos[vds]
-let vdss_bias_pbias_cas = @n.xbias.xpbias_cas.nsg13_lv_nmos[vdss]
-echo "cascode xbias.xpbias_cas $&vds_bias_pbias_cas $&vdss_bias_pbias_cas" >> bias.txt
-let vds_bias_nbias2_cas = @n.xbias.xnbias2_cas.nsg13_lv_nmos[vds]
-let vdss_bias_nbias2_cas = @n.xbias.xnbias2_cas.nsg13_lv_nmos[vdss]
-echo "cascode xbias.xnbias2_cas $&vds_bias_nbias2_cas $&vdss_bias_nbias2_cas" >> bias.txt
+* bias.py adds the cascode probes here, from the devices it finds in the netlist
 .endc
 .end
