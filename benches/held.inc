@@ -50,25 +50,21 @@ vclk clk_src 0 dc {hold*vdd} pwl(0 0 1u {vdd}
 rclk clk_src clk 50
 
 * bench logic for v, changing in p1 as the latch does
-* ci starts uncharged, and v alternating from -1 steps x1 by a1 of the reference and back, so x1 ends near zero
+* ci starts uncharged, and v runs in groups of four (-1 +1 +1 -1, the last group reversed) so that both x1
+* and x2 end each group near zero. the held operating point has both integrators at zero, and a plain
+* alternation left x2 with about 0.6 V of differential output, too far for direct iteration to reach it
 vq q_src 0 dc {qhold*vdd} pwl(0 0
-+ {t0+0.5*tper+tq} 0 {t0+0.5*tper+tq+1n} {vdd} {t0+1.5*tper+tq} {vdd} {t0+1.5*tper+tq+1n} 0
-+ {t0+2.5*tper+tq} 0 {t0+2.5*tper+tq+1n} {vdd} {t0+3.5*tper+tq} {vdd} {t0+3.5*tper+tq+1n} 0
-+ {t0+4.5*tper+tq} 0 {t0+4.5*tper+tq+1n} {vdd} {t0+5.5*tper+tq} {vdd} {t0+5.5*tper+tq+1n} 0
-+ {t0+6.5*tper+tq} 0 {t0+6.5*tper+tq+1n} {vdd} {t0+7.5*tper+tq} {vdd} {t0+7.5*tper+tq+1n} 0
-+ {t0+8.5*tper+tq} 0 {t0+8.5*tper+tq+1n} {vdd} {t0+9.5*tper+tq} {vdd} {t0+9.5*tper+tq+1n} 0
-+ {t0+10.5*tper+tq} 0 {t0+10.5*tper+tq+1n} {vdd} {t0+11.5*tper+tq} {vdd} {t0+11.5*tper+tq+1n} 0
-+ {t0+12.5*tper+tq} 0 {t0+12.5*tper+tq+1n} {vdd} {t0+13.5*tper+tq} {vdd} {t0+13.5*tper+tq+1n} 0
++ {t0+0.5*tper+tq} 0 {t0+0.5*tper+tq+1n} {vdd} {t0+2.5*tper+tq} {vdd} {t0+2.5*tper+tq+1n} 0
++ {t0+4.5*tper+tq} 0 {t0+4.5*tper+tq+1n} {vdd} {t0+6.5*tper+tq} {vdd} {t0+6.5*tper+tq+1n} 0
++ {t0+8.5*tper+tq} 0 {t0+8.5*tper+tq+1n} {vdd} {t0+10.5*tper+tq} {vdd} {t0+10.5*tper+tq+1n} 0
++ {t0+11.5*tper+tq} 0 {t0+11.5*tper+tq+1n} {vdd} {t0+12.5*tper+tq} {vdd} {t0+12.5*tper+tq+1n} 0
 + {t0+14.5*tper+tq} 0 {t0+14.5*tper+tq+1n} {qhold*vdd})
 rq q_src q 50
 vqb qb_src 0 dc {(1 - qhold)*vdd} pwl(0 0 1u {vdd}
-+ {t0+0.5*tper+tq} {vdd} {t0+0.5*tper+tq+1n} 0 {t0+1.5*tper+tq} 0 {t0+1.5*tper+tq+1n} {vdd}
-+ {t0+2.5*tper+tq} {vdd} {t0+2.5*tper+tq+1n} 0 {t0+3.5*tper+tq} 0 {t0+3.5*tper+tq+1n} {vdd}
-+ {t0+4.5*tper+tq} {vdd} {t0+4.5*tper+tq+1n} 0 {t0+5.5*tper+tq} 0 {t0+5.5*tper+tq+1n} {vdd}
-+ {t0+6.5*tper+tq} {vdd} {t0+6.5*tper+tq+1n} 0 {t0+7.5*tper+tq} 0 {t0+7.5*tper+tq+1n} {vdd}
-+ {t0+8.5*tper+tq} {vdd} {t0+8.5*tper+tq+1n} 0 {t0+9.5*tper+tq} 0 {t0+9.5*tper+tq+1n} {vdd}
-+ {t0+10.5*tper+tq} {vdd} {t0+10.5*tper+tq+1n} 0 {t0+11.5*tper+tq} 0 {t0+11.5*tper+tq+1n} {vdd}
-+ {t0+12.5*tper+tq} {vdd} {t0+12.5*tper+tq+1n} 0 {t0+13.5*tper+tq} 0 {t0+13.5*tper+tq+1n} {vdd}
++ {t0+0.5*tper+tq} {vdd} {t0+0.5*tper+tq+1n} 0 {t0+2.5*tper+tq} 0 {t0+2.5*tper+tq+1n} {vdd}
++ {t0+4.5*tper+tq} {vdd} {t0+4.5*tper+tq+1n} 0 {t0+6.5*tper+tq} 0 {t0+6.5*tper+tq+1n} {vdd}
++ {t0+8.5*tper+tq} {vdd} {t0+8.5*tper+tq+1n} 0 {t0+10.5*tper+tq} 0 {t0+10.5*tper+tq+1n} {vdd}
++ {t0+11.5*tper+tq} {vdd} {t0+11.5*tper+tq+1n} 0 {t0+12.5*tper+tq} 0 {t0+12.5*tper+tq+1n} {vdd}
 + {t0+14.5*tper+tq} {vdd} {t0+14.5*tper+tq+1n} {(1 - qhold)*vdd})
 rqb qb_src qb 50
 vcompclk compclk 0 dc 0

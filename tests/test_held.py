@@ -90,3 +90,45 @@ def test_deck_body_puts_models_first_and_makes_includes_absolute(tmp_path):
 def test_figures_take_only_whole_numbers():
     log = "psrr_db = 6.9404e+01\ndc_gain_db          =  6.668986e+01\nvn = nan\nnote: a = b\n"
     assert held.figures(log) == [("psrr_db", "6.9404e+01"), ("dc_gain_db", "6.668986e+01")]
+
+
+def decisions(source):
+    """v in each of the held deck's integrating phases, from the pwl of one bench logic source."""
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", "held.inc")) as stream:
+        deck = stream.read()
+    text = deck[deck.index(f"{source} {source[1:]}_src"):]
+    text = text[:text.index("\nr")]
+    edges = re.findall(r"\{t0\+([\d.]+)\*tper\+tq\+1n\}\s+(0|\{[^}]+\})", text)
+    assert edges, source
+    levels = {"{vdd}": 1, "0": -1, "{qhold*vdd}": 1, "{(1 - qhold)*vdd}": -1}
+    start = -1 if source == "vq" else 1
+    result = []
+    for cycle in range(held.CYCLES):
+        # the latch sets v at the start of p1, half a period before the integrating phase
+        level = start
+        for time, value in edges:
+            if float(time) <= cycle - 0.5:
+                level = levels[value]
+        result.append(level)
+    return result
+
+
+def integrate(pattern, a1=0.3, a2=0.2, c2=0.7):
+    x1 = x2 = 0.0
+    for v in pattern:
+        x1, x2 = x1 - a1 * v, x2 + c2 * x1 - a2 * v
+    return x1, x2
+
+
+def test_bench_logic_leaves_both_integrators_near_zero():
+    pattern = decisions("vq")
+    assert len(pattern) == held.CYCLES and pattern[0] == -1 and pattern[-1] == 1
+    assert decisions("vqb") == [-v for v in pattern]
+    x1, x2 = integrate(pattern)
+    assert x1 == pytest.approx(0, abs=1e-12) and x2 == pytest.approx(0, abs=1e-12)
+
+
+def test_plain_alternation_would_leave_x2_off_zero():
+    x1, x2 = integrate([-1, 1] * (held.CYCLES // 2))
+    assert x1 == pytest.approx(0, abs=1e-12)
+    assert x2 == pytest.approx(held.CYCLES // 2 * 0.7 * 0.3)
