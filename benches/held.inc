@@ -1,6 +1,8 @@
 * both integrators held in one phase, for ac and noise benches
 .param hold=0 qhold=1 acref=0 acvdd=0
-.param tper={1/fclk} t0=1.5u tq=5n
+* v changes a quarter period after the clock edge, inside p1 as the latch's does. at ss_hot p2 and p2d
+* fall 8.5 and 13.5 ns after the edge, and a change 5 ns after it was integrated in the tail of p2
+.param tper={1/fclk} t0=1.5u tq={tper/4}
 .option method=gear reltol=3e-4 abstol=1e-12 vntol=1e-7
 
 * a shunt of 1e10 ohm on every node helps the operating point converge; it is negligible

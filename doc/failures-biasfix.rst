@@ -23,3 +23,13 @@ for v, which alternated from -1 in every cycle. x1 then returned to zero after e
 at one step of a1 in half the cycles, which x2 integrated to a drift of one step a pair. v now runs in groups
 of four (-1, +1, +1, -1, and the last group reversed so that v ends at +1 as before), which returns both
 integrators to zero after each group. The change is in the bench logic shared by every held deck.
+
+Bench decisions inside p2 at ss_hot
+-----------------------------------
+With the grouped decisions, the bias bench still found no operating point at ss_hot, where x1 and x2 ended
+the transient at -0.102 V and -0.603 V. Cycle by cycle, x1 stepped by about 0.09 V in every p1 in which v
+changed, and not otherwise (scratch transient traj_ss_hot under build/biasfix). The bench logic changed v
+5 ns after the rising clock edge, while at ss_hot p2 falls 8.5 ns and p2d 13.5 ns after it (scratch
+transient clk_ss_hot), so the reference switches integrated part of the new decision. In the modulator the
+comparator is clocked by p1 and cannot change q before p2d has fallen. The bench now changes v a quarter
+period after the edge, and at ss_hot x1 and x2 end at -0.3 mV and -1.4 mV (run bias_ss_hot).

@@ -67,15 +67,18 @@ are the specification's. Unless noted, the run is `signoff run signoff/modulator
 | clock generator phase order, every edge | every edge | every edge | every corner | met on the schematic |
 | clock generator supply current with its switch loads, tt | at most 40 uA | 6.235 uA | tt | met on the schematic |
 | bias supply current with the bench current, tt | at most 50 uA | 24.58 uA | tt | met on the schematic |
-| bias cascode headroom (Vds - Vdsat), held in p1 | at least 0 mV | 5.39 mV | ss_hot, xbias.xref_cas | open: no held operating point at ss_cold |
-| vcmi, held in p1 (stretch) | 0.68 to 0.72 V | 0.69986 V | tt and ff_cold | met (stretch); open at ss_cold |
+| bias cascode headroom (Vds - Vdsat), held in p1 | at least 0 mV | 5.39 mV | ss_hot, xbias/xref_cas | met, OTA1 extracted |
+| vcmi, held in p1 (stretch) | 0.68 to 0.72 V | 0.69986 V | tt, ss_cold and ff_cold (0.69989 V at ss_hot) | met (stretch), OTA1 extracted |
 
 The noise estimate comes from `signoff sim signoff/modulator.toml noise` at each corner: 13.1 uV at ss_cold,
 15.2 uV at ff_cold, 16.7 uV at tt and 17.7 uV at ss_hot, of which 14.6 uV at tt is the sampled (kT/C-like)
 part. The PSRR figures come from `signoff sim signoff/modulator.toml psrr`, 30 fixed-seed mismatch samples at
 each corner; without mismatch the PSRR is 69 dB at tt, set by the held DAC state, which is not symmetric.
 The comparator, clock generator and bias figures come from `signoff sim signoff/modulator.toml BENCH
---corner C`, one corner at a time.
+--corner C`, one corner at a time. The bias bench simulates OTA1 from its extracted layout and reads every
+finger of each cascode. Its least headroom per corner is 28.34 mV at tt (bias cell, nbias2 cascode),
+132.14 mV at ss_cold (OTA2 cascode), 5.39 mV at ss_hot (bias cell, reference cascode) and 21.98 mV at
+ff_cold (bias cell, nbias2 cascode). OTA1's cascodes read 44.78, 136.67, 35.84 and 55.45 mV.
 
 ## Use
 
