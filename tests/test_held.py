@@ -132,3 +132,17 @@ def test_plain_alternation_would_leave_x2_off_zero():
     x1, x2 = integrate([-1, 1] * (held.CYCLES // 2))
     assert x1 == pytest.approx(0, abs=1e-12)
     assert x2 == pytest.approx(held.CYCLES // 2 * 0.7 * 0.3)
+
+
+def test_decisions_change_inside_p1_after_the_slowest_p2d():
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", "held.inc")) as stream:
+        deck = stream.read()
+    found = re.search(r"(?m)^\.param tper=\{1/fclk\} t0=\S+ tq=(\S+)$", deck)
+    assert found
+    period = 1 / 2.56e6
+    fraction = re.fullmatch(r"\{tper/(\d+)\}", found[1])
+    absolute = re.fullmatch(r"([\d.]+)n", found[1])
+    assert fraction or absolute, found[1]
+    delay = period / int(fraction[1]) if fraction else float(absolute[1]) * 1e-9
+    # p2d falls 13.5 ns after the clock edge at ss_hot, and p1 ends half a period after it
+    assert 13.5e-9 < delay < period / 2 - 20e-9
