@@ -33,3 +33,4 @@ changed, and not otherwise (scratch transient traj_ss_hot under build/biasfix). 
 transient clk_ss_hot), so the reference switches integrated part of the new decision. In the modulator the
 comparator is clocked by p1 and cannot change q before p2d has fallen. The bench now changes v a quarter
 period after the edge, and at ss_hot x1 and x2 end at -0.3 mV and -1.4 mV (run bias_ss_hot).
+The psrr deck has its own bench logic with the same 5 ns decision time. It was not changed and not run again.
