@@ -72,22 +72,36 @@ def tian(voltage_ratio, current_ratio):
 
 
 def phase_margin(frequency, ratio):
-    """(margin in degrees, crossover in Hz). The sign is read where the return ratio peaks, which is the lowest
-    frequency for a dc-coupled loop and mid-band for one coupled through capacitors; there it is positive and
-    real for a negative loop. A positive loop reads a negative margin."""
+    """(margin in degrees, crossover in Hz) at the worst of the return ratio's unity crossings.
+
+    The sign is read where the return ratio peaks, which is the lowest frequency for a dc-coupled loop and
+    mid-band for one coupled through capacitors; there it is positive and real for a negative loop, and a positive
+    loop reads a negative margin. A crossing above the peak lags, so its margin is 180 deg plus its phase; one
+    below the peak leads, and its margin is 180 deg less its phase. A loop that falls back towards one after its
+    first crossover and crosses again is judged at every crossing, since the last one is often the worst.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
     peak = int(np.argmax(np.abs(ratio)))
     if np.abs(ratio[peak]) <= 1:
         raise BadLoop(f"the return ratio peaks at {np.abs(ratio[peak]):.3g} near {frequency[peak]:.3g} Hz, not above one")
+    if np.any(np.abs(ratio) == 0) or np.any(frequency <= 0):
+        raise BadLoop("a zero return ratio or frequency")
     phase = np.degrees(np.unwrap(np.angle(ratio)))
     start = phase[peak] % 360
     phase += (start - 360 if start > 90 else start) - phase[peak]
-    below = np.nonzero(np.abs(ratio[peak:]) < 1)[0]
-    if below.size == 0:
+    if not np.any(np.abs(ratio[peak:]) < 1):
         raise BadLoop("the return ratio never falls below one")
-    index = peak + below[0]
-    low, high = math.log10(frequency[index - 1]), math.log10(frequency[index])
-    gain_low, gain_high = math.log10(abs(ratio[index - 1])), math.log10(abs(ratio[index]))
-    share = gain_low / (gain_low - gain_high)
-    crossover = 10 ** (low + share * (high - low))
-    margin = 180 + phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return margin, crossover
+
+    gain = np.log10(np.abs(ratio))
+    above = gain >= 0
+    worst = None
+    for index in np.nonzero(above[1:] != above[:-1])[0] + 1:
+        share = gain[index - 1] / (gain[index - 1] - gain[index])
+        low, high = math.log10(frequency[index - 1]), math.log10(frequency[index])
+        crossover = 10 ** (low + share * (high - low))
+        angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+        margin = 180 + angle if index > peak else 180 - angle
+        if worst is None or margin < worst[0]:
+            worst = (margin, crossover)
+    return worst

@@ -112,3 +112,55 @@ def test_read_ac_pairs_and_refuses_garbage(tmp_path):
         loopgain.read_ac(str(bad))
     with pytest.raises(loopgain.BadLoop):
         loopgain.read_ac(str(tmp_path / "absent.txt"))
+
+
+def flattened(frequency, bump):
+    """A two-pole loop that a resonance at 50 MHz lifts back above one after its first crossover."""
+    s = 2j * np.pi * frequency
+    centre = 2 * np.pi * 50e6
+    return two_pole(frequency, 1e4, 1e3, 30e6) * (s ** 2 + 0.2 * centre * s * bump + centre ** 2) / (
+        s ** 2 + 0.2 * centre * s + centre ** 2)
+
+
+def crossings(frequency, ratio):
+    above = np.abs(ratio) >= 1
+    return frequency[1:][above[1:] != above[:-1]]
+
+
+def test_second_crossing_is_worse():
+    frequency = np.logspace(1, 10, 901)
+    ratio = flattened(frequency, 20)
+    assert crossings(frequency, ratio).size == 3
+    found, crossover = loopgain.phase_margin(frequency, ratio)
+    first, first_crossover = loopgain.phase_margin(frequency, two_pole(frequency, 1e4, 1e3, 30e6))
+    assert first > 60
+    assert crossover > 3 * first_crossover
+    assert found < first - 30
+
+
+def drawn(phases):
+    """A loop drawn by its Bode plot: |T| crosses one near 4.6 MHz, 3.2 MHz and 16 MHz, with the phases given."""
+    decades = np.linspace(1, 10, 91)
+    gain = np.interp(decades, [1, 5, 6, 7, 8, 10], [4, 1, -0.5, 0.5, -2, -4])
+    phase = np.interp(decades, [1, 5.3, 6.0, 6.3, 6.8, 7.0, 10], [0, phases[0], phases[0], phases[1], phases[1],
+                                                                    phases[2], phases[2]])
+    return 10 ** decades, 10 ** gain * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("phases, expected, crossover", [
+    ((-120, -150, -170), 10, 10 ** 7.2),
+    ((-160, -110, -100), 20, 10 ** (5 + 1 / 1.5)),
+    ((-100, -165, -110), 15, 10 ** 6.5),
+])
+def test_worst_of_three_crossings(phases, expected, crossover):
+    found, where = loopgain.phase_margin(*drawn(phases))
+    assert found == pytest.approx(expected, abs=0.01)
+    assert where == pytest.approx(crossover, rel=1e-6)
+
+
+def test_crossing_below_the_peak_reads_its_lead():
+    frequency = np.logspace(1, 9, 81)
+    ratio = coupled(frequency, 300, 1e5, 1e6, 1e9) * np.exp(1j * np.radians(70) * (frequency < 1e3))
+    found, where = loopgain.phase_margin(frequency, ratio)
+    assert where == pytest.approx(333, rel=0.02)
+    assert found == pytest.approx(20, abs=0.5)
