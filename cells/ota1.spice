@@ -44,8 +44,9 @@ xdiode ploc ploc rdiode vdd sg13_lv_pmos w=33.34u l=2u ng=2
 xrdiode vdd rdiode vdd rppd w=1u l=38.5u
 
 * output stage
-xdrv_p outp gp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20
-xdrv_n outn gn vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20
+* 0.7 um: the gate load on gp damps the pole pair that the cascode source and cc make
+xdrv_p outp gp vdd vdd sg13_lv_pmos w=80u l=0.7u ng=20
+xdrv_n outn gn vdd vdd sg13_lv_pmos w=80u l=0.7u ng=20
 * sink cascodes on vcm: the nmos early voltage here is only a few volts
 xscas_p outp vcm dsink_p vss sg13_lv_nmos w=80u l=0.3u ng=20
 xscas_n outn vcm dsink_n vss sg13_lv_nmos w=80u l=0.3u ng=20
@@ -53,9 +54,10 @@ xsink_p dsink_p cmfb vss vss sg13_lv_nmos w=40u l=1u ng=20
 xsink_n dsink_n cmfb vss vss sg13_lv_nmos w=40u l=1u ng=20
 
 * cascode compensation
-* 3 pF: the sampled thermal noise of the first stage falls with cc at the same gbw
-xcc_p outp sp cap_cmim w=44.69u l=44.69u
-xcc_n outn sn cap_cmim w=44.69u l=44.69u
+* 3.7 pF: the sampled thermal noise of the first stage falls with cc, and the return ratio stays
+* below one between the crossover and the pole pair
+xcc_p outp sp cap_cmim w=49.72u l=49.72u
+xcc_n outn sn cap_cmim w=49.72u l=49.72u
 
 * cmfb sense
 xcs_p outp cmfb cap_cmim w=16.26u l=16.26u

@@ -28,8 +28,8 @@ MOS = {
     "ctail": ("nmos", 22, 8, 2, "ctail", "nbias", "vss"),
     "mir": ("pmos", 33.34, 2, 2, "pmir", "pmir", "rmir"),
     "diode": ("pmos", 33.34, 2, 2, "ploc", "ploc", "rdiode"),
-    "drv_p": ("pmos", 80, 0.5, 20, "outp", "gp", "vdd"),
-    "drv_n": ("pmos", 80, 0.5, 20, "outn", "gn", "vdd"),
+    "drv_p": ("pmos", 80, 0.7, 20, "outp", "gp", "vdd"),
+    "drv_n": ("pmos", 80, 0.7, 20, "outn", "gn", "vdd"),
     "scas_p": ("nmos", 80, 0.3, 20, "outp", "vcm", "dsink_p"),
     "scas_n": ("nmos", 80, 0.3, 20, "outn", "vcm", "dsink_n"),
     "sink_p": ("nmos", 40, 1, 20, "dsink_p", "cmfb", "vss"),
@@ -56,10 +56,10 @@ RES = {
 }
 
 # cmim: side of one unit (um), units, top plate, bottom plate
-# cc and cref share one unit (cc is six, cref four); cs_g takes two cs units, 0.5 % under its schematic area
+# cs_g takes two cs units, 0.5 % under its schematic area
 CAP = {
-    "cc_p": (18.245, 6, "outp", "sp"),
-    "cc_n": (18.245, 6, "outn", "sn"),
+    "cc_p": (20.3, 6, "outp", "sp"),
+    "cc_n": (20.3, 6, "outn", "sn"),
     "cref": (18.245, 4, "pref", "vdd"),
     "cs_p": (16.26, 1, "outp", "cmfb"),
     "cs_n": (16.26, 1, "outn", "cmfb"),
