@@ -44,9 +44,9 @@ xdiode ploc ploc rdiode vdd sg13_lv_pmos w=33.34u l=2u ng=2
 xrdiode vdd rdiode vdd rppd w=1u l=38.5u
 
 * output stage
-* 0.7 um: the gate load on gp damps the pole pair that the cascode source and cc make
-xdrv_p outp gp vdd vdd sg13_lv_pmos w=80u l=0.7u ng=20
-xdrv_n outn gn vdd vdd sg13_lv_pmos w=80u l=0.7u ng=20
+* 0.8 um: the gate load on gp damps the pole pair that the cascode source and cc make
+xdrv_p outp gp vdd vdd sg13_lv_pmos w=80u l=0.8u ng=20
+xdrv_n outn gn vdd vdd sg13_lv_pmos w=80u l=0.8u ng=20
 * sink cascodes on vcm: the nmos early voltage here is only a few volts
 xscas_p outp vcm dsink_p vss sg13_lv_nmos w=80u l=0.3u ng=20
 xscas_n outn vcm dsink_n vss sg13_lv_nmos w=80u l=0.3u ng=20
