@@ -12,7 +12,7 @@ The picture is made by ``layout/plot.py`` from the GDS that ``layout/ota1.py`` w
 
 Floorplan
 ---------
-The block is a stack of rows, 294 um wide and 312 um high (91,763 um2 of bounding box, the area that LVS
+The block is a stack of rows, 319 um wide and 314 um high (100,111 um2 of bounding box, the area that LVS
 reports). The Metal4 risers take the leftmost 33 um. From the bottom:
 
 .. list-table::
@@ -54,9 +54,9 @@ reports). The Metal4 risers take the leftmost 33 um. From the bottom:
      - Units
      - Note
    * - cc_p, cc_n
-     - 18.245 um
+     - 20.3 um
      - 6
-     - same unit as cref
+     - the cmim PCell insets its TopMetal1 by 0.55 um at 20 um, which the top-plate tab misses
    * - cref
      - 18.245 um
      - 4
@@ -164,8 +164,8 @@ Results
 -------
 The sign-off figures come from ``signoff run signoff/ota1.toml`` on the layout of this revision. DRC has no
 violation, and LVS matches 64 devices and 15 ports after parallel units are merged. The extraction adds
-2,637 fF of wiring capacitance, against the 82 fF of wire-load estimates that the schematic carried, and gp
-alone has 207 fF. ``layout/rules.py`` reports no violation of either rule it measures.
+2,676 fF of wiring capacitance, against the 82 fF of wire-load estimates that the schematic carried, and gp
+alone has 212 fF. ``layout/rules.py`` reports no violation of either rule it measures.
 
 .. list-table:: ota1_alone, extracted OTA1, ``signoff run signoff/ota1.toml``
    :header-rows: 1
@@ -177,14 +177,17 @@ alone has 207 fF. ``layout/rules.py`` reports no violation of either rule it mea
      - ss_hot
      - ff_cold
    * - DC gain (at least 60 dB)
-     - 69.05
-     - 65.88
-     - 63.80
-     - 73.09
+     - 71.16
+     - 68.46
+     - 66.26
+     - 75.15
 
 The modulator benches were run on the extracted OTA1 with ``signoff sim signoff/modulator.toml BENCH
 --corner C -j 1``, one corner at a time, the other cells as schematics. PSRR ran 5 mismatch samples
-(``--samples 5``). The run folders are under ``build/layout-runs/``, named ``BENCH.CORNER.v2``.
+(``--samples 5``). The run folders are ``build/ota1pm/BENCH_CORNER``. With sixteen cycles before the hold,
+ota1_loop finds no operating point at ff_cold, ss_cold and tt, and its margins there come from a scratch
+harness that puts the extracted netlist into the held decks of the earlier six-cycle runs and evaluates the
+return ratio with the bench's own functions. At ss_hot the harness and the bench agree to 0.1 deg.
 
 .. list-table:: Extracted OTA1 in the modulator benches
    :header-rows: 1
@@ -195,31 +198,28 @@ The modulator benches were run on the extracted OTA1 with ``signoff sim signoff/
      - ss_hot
      - Status
    * - ota1_loop, pm_deg (at least 60)
-     - 40.71
-     - 94.37
-     - missed at ff_cold
+     - 77.0 (harness)
+     - 91.91
+     - met at ss_hot, no bench figure at ff_cold
    * - ota1_loop, cm_pm_deg (at least 45)
-     - 59.25
-     - 65.65
-     - met
+     - 63.9 (harness)
+     - 70.15
+     - met at ss_hot, no bench figure at ff_cold
    * - settle, t_settle_ns (at most 100)
-     - 45.14
-     - 75.29
+     - 58.10
+     - 78.36
      - met
    * - psrr, psrr_db, worst of 5 samples (at least 40)
-     - 59.31
-     - 48.46
-     - met
+     - not run
+     - 52.35
+     - met at ss_hot
 
-The differential margin at ff_cold is taken in p1, where the extracted return ratio crosses one at 113 MHz.
-The return ratio of this OTA stays within about 1 dB of one from 40 to 200 MHz on the schematic as well.
-The schematic (``ota1_loop.ff_cold.schematic``) reads 89.9 deg at its first crossing, 63 MHz, but the
-ratio rises above one again and last crosses it near 224 MHz, where the margin is about -12 deg. The bench
-reads only the first crossing, so the schematic figure overstates the margin and the extracted figure
-depends on whether the wiring lifts the ratio above one in that range. On the first routing, removing the
-wiring capacitance of gp and gn from the extracted netlist took the margin to 2.2 deg, removing that of sp
-and sn gave 80.4 deg, and grounding every coupling capacitor gave 33.7 deg, so the result is set by the
-compensation network and not by one coupling. The row is open in ``signoff/pending``.
+The differential margin is taken at the worst crossing of one, and the worst is in p1 at every corner. The
+harness gives 92.0 deg at ss_cold and 87.0 deg at tt. The return ratio has a shelf at about -1 dB from the
+crossover to 100 MHz, and its gain margin in p1 is 5.1 to 6.0 dB, so it does not fall 6 dB below one
+right after the crossover. Before the drivers were lengthened to 0.8 um and Cc raised to 3.7 pF, the ratio
+stayed within about 1 dB of one up to 200 MHz, and the extracted OTA1 read 40.71 deg at ff_cold and, at
+the worst crossing, 28.6 deg at ss_cold. The cause and the trials are in the design failures.
 
 The first routing gave each net its track in the order of first use, and its supply rejection at ss_hot was
 43.23 dB, against 52.79 dB on the schematic for the same 5 samples (``psrr.ss_hot`` and
@@ -227,7 +227,7 @@ The first routing gave each net its track in the order of first use, and its sup
 Splitting every wiring capacitor of that extraction equally between a net pair and its mirror (a scratch
 netlist, run ``try/psrr_mirrored``) restored 52.08 dB, which placed the loss in the routing. With the
 mirrored tracks gp has 14.7 fF to vdd and 17.1 fF to pcas, gn 15.0 fF and 16.8 fF, and the same samples
-read 48.46 dB.
+read 48.46 dB. With the present driver length and Cc they read 52.35 dB (``build/ota1pm/psrr_ss_hot``).
 
 Planted layout fault
 --------------------

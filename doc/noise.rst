@@ -61,7 +61,33 @@ total (vn_uvrms)            11.10    8.72     11.65    10.28
 =========================== ======== ======== ======== ========
 
 OTA1's thermal noise is almost all sampled in p2. Its share of the in-band term is below 1 uV at every corner.
-The worst corner is ss_hot, at 11.65 uV against the 15 uV of the stretch row.
+The worst corner is ss_hot, at 11.65 uV against the 15 uV of the stretch row (10.35 uV with the present sizes,
+below).
+
+Extracted OTA1 with the present sizes
+-------------------------------------
+
+The tables on this page are from the schematics of commit 8019909, with OTA1's drivers at L = 0.5 um and its
+Cc at 3 pF. The drivers are now at 0.8 um and Cc is 3.7 pF, for the differential margin. The noise bench was
+rerun on the extracted OTA1 with these sizes at ss_hot (``build/ota1pm/noise_ss_hot``). At ff_cold its held
+deck finds no operating point after the sixteen-cycle settle (``build/ota1pm/noise_ff_cold``), and tt and
+ss_cold were not rerun.
+
+=========================== ======== ======== ========
+ss_hot, uV rms              before   now      change
+=========================== ======== ======== ========
+sampling, p1                4.88     4.87     -0.01
+sampling, p2                4.68     4.27     -0.41
+OTA1 thermal                8.08     6.37     -1.71
+OTA1 flicker                4.83     4.84     0.01
+references and bias         1.16     1.06     -0.10
+sampled term                10.58    9.13     -1.45
+in-band term                4.88     4.87     -0.01
+total (vn_uvrms)            11.65    10.35    -1.30
+=========================== ======== ======== ========
+
+The larger Cc lowers OTA1's noise across Cs1 in p2 from 106.2 to 87.3 uV. The flicker term is set by the input
+pair, which did not change.
 
 Sampled noise against kT/C
 --------------------------

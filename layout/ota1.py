@@ -57,6 +57,7 @@ RES = {
 
 # cmim: side of one unit (um), units, top plate, bottom plate
 # cs_g takes two cs units, 0.5 % under its schematic area
+# cc is 20.3 um because from 19.7 to 20 um the PCell insets its TopMetal1 past the reach of the top-plate tab
 CAP = {
     "cc_p": (20.3, 6, "outp", "sp"),
     "cc_n": (20.3, 6, "outn", "sn"),
