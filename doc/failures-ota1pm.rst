@@ -6,7 +6,7 @@ the schematic read 89.4 deg at ff_cold while its last crossing had about 0 deg. 
 margin at every crossing of one and returns the worst, with a leading crossing below the peak judged by its
 lead. Recomputed from the return ratios of the earlier schematic runs (``build/otas/ota1_loop_CORNER``), dm
 in p1 reads 1.55 deg at tt, -15.95 deg at ss_cold, -1.90 deg at ss_hot and 0.36 deg at ff_cold. The same
-tables give OTA2 93.9 deg worst (ff_cold, p2) and leave every common-mode margin unchanged, since those loops
+tables give OTA2 93.1 deg worst (ff_cold, p2) and leave every common-mode margin unchanged, since those loops
 cross one once.
 
 Flat return ratio of OTA1's cascode compensation
@@ -82,6 +82,9 @@ corners. ota1_loop fails at ff_cold and tt on the schematic and on the extracted
 (``ota1_loop_ss_cold``). ota2_loop fails at ff_cold (``ota2_ff``), and noise at ff_cold
 (``noise_ff_cold``). The settled state has the second integrator's outputs at 0.91 and 0.31 V (tt), against
 0.75 and 0.52 V after six cycles. The held ac deck stops with "Transient op failed", and a scratch copy
-with gmin and source stepping allowed found no operating point either. It is not fixed here, so the margins
-above at ff_cold, ss_cold and tt come from the scratch harness on the six-cycle states. At ss_hot the bench
-runs, and it agrees with the harness.
+with gmin and source stepping allowed found no operating point either. A feedback pattern of 1, -1, -1, 1 in
+place of the alternation was tried on ``benches/held.inc`` (and reverted), and it left the second
+integrator at 1.13 and 0.08 V at ff_cold, so the walk is not set by the first integrator alone. It is not
+fixed here, so the margins above at ff_cold, ss_cold and tt come from the scratch harness on the six-cycle
+states. At ss_hot the bench runs, and it agrees with the harness. ota2_loop at ss_hot reads 94.55 deg and
+66.61 deg of common-mode margin with the worst-crossing reading (``build/ota1pm/ota2_loop_ss_hot``).
