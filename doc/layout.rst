@@ -210,8 +210,12 @@ return ratio with the bench's own functions. At ss_hot the harness and the bench
      - 78.36
      - met
    * - psrr, psrr_db, worst of 5 samples (at least 40)
-     - not run
+     - 60.02
      - 52.35
+     - met
+   * - ota1_ol, dc_gain_db (at least 60)
+     - not run
+     - 66.26
      - met at ss_hot
 
 The differential margin is taken at the worst crossing of one, and the worst is in p1 at every corner. The
