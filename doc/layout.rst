@@ -218,6 +218,9 @@ return ratio with the bench's own functions. At ss_hot the harness and the bench
      - 66.26
      - met at ss_hot
 
+mod_dc at tt with din = 0.5 (``build/ota1pm/mod_dc_tt``) reads 0.451 mW of power against 0.6 mW. It was not
+run at din = -0.5.
+
 The differential margin is taken at the worst crossing of one, and the worst is in p1 at every corner. The
 harness gives 92.0 deg at ss_cold and 87.0 deg at tt. The return ratio has a shelf at about -1 dB from the
 crossover to 100 MHz, and its gain margin in p1 is 5.1 to 6.0 dB, so it does not fall 6 dB below one
