@@ -181,6 +181,19 @@ and its reference (``dc_ref.ss_cold``, 2387 s) part during start-up, at cycle 7,
 Both read a density of 0.5 and a start-up of 126.09 us, but the x1 peak in the window differs by 14.6 %, so
 the deck misses the 2 % accuracy aim at ss_cold.
 
+Supply resistance and the extracted OTA1
+----------------------------------------
+Because every stop named node vdd, the 1 Ohm bench resistance between the supply source and vdd was lowered to
+1 mOhm in a scratch copy of the current deck. With the landed tolerances it ran through at tt in 985 s of CPU,
+with the same figures (density 0.5, start-up 3.63 us, 0.530 mW). With reltol = 1e-3 it stopped at 45.4 us
+with trouble at node vdd as before. Neither was run beside the landed deck. The supply resistance is
+therefore not the cause.
+
+With OTA1 simulated from its extracted layout, as the sign-off does, one run of mod_dc at ss_cold took 2158 s
+of CPU, against 1624 s for the schematic OTA1 at the same corner (``new_ss_cold``). The two runs were not
+made at the same time and the OTA1 sizes differ (the extracted run had drivers of 0.5 um and 3 pF of Cc), so
+the figure shows the order of the cost of extraction and no more.
+
 Not run
 -------
 The landed deck was not run at ss_cold, because it solves the same points as the current deck. No tighter
