@@ -108,7 +108,8 @@ points of the same schematics.
      - serious
      - Wire-load estimates inside every cell (OTA1's replaced by its extraction). The sense devices of the
        local loop were shortened at the same W/L, which removes their pole on the first-stage outputs, and
-       Cc was raised, so that both crossovers fall together. @R11_FIGURES@
+       Cc was raised, so that both crossovers fall together. The worst common-mode margins are 63.92 deg for
+       OTA1 (extracted) and 58.29 deg for OTA2, both at ff_cold in the local loop in p1 (``make check``).
      - ota1_cm_pm, ota2_cm_pm at every corner, OTA1 extracted
    * - R12
      - PSRR samples measured by different circuits: mismatch sample 27 at ss_cold found no operating point,
@@ -119,7 +120,7 @@ points of the same schematics.
        transient from the supply ramp with the real clock up to the integrating phase, held there, with a
        1 MHz tone on the rail. The retry ladder was removed, and the held-phase benches start their operating
        point from a transient with gmin and source stepping switched off.
-     - ota1_psrr, all 120 samples, OTA1 extracted
+     - ota1_psrr, all 120 samples, OTA1 extracted: 47.50 dB worst (ss_cold, sample 20, ``make check``)
    * - R13
      - Noise leaves no SNDR margin: 17.7 uV at ss_hot beside 11.5 uV of quantisation noise against the
        21.2 uV that 80 dB allows at -6 dBFS.
@@ -153,3 +154,12 @@ points of the same schematics.
      - moderate
      - Not built yet: the model bench will measure them itself at its corner.
      - sndr (pending with the model)
+   * - S4
+     - The phase margin was read at the first unity crossing of the return ratio only. OTA1's return ratio
+       stayed within about 1 dB of one from 40 to 200 MHz and crossed one again near 200 MHz, where the margin
+       was near zero on the schematic and the extracted OTA1 read 40.71 deg at ff_cold.
+     - serious
+     - The margin is the worst over every crossing (``tests/test_loopgain.py``). OTA1's drivers were lengthened
+       to 0.8 um, which loads gp and damps the pole pair of the cascode source and Cc, and Cc was raised to
+       3.7 pF. The extracted OTA1 reads 77.05 deg worst (ff_cold, p1, ``make check``).
+     - ota1_pm, ota2_pm
