@@ -182,47 +182,47 @@ alone has 212 fF. ``layout/rules.py`` reports no violation of either rule it mea
      - 66.26
      - 75.15
 
-The modulator benches were run on the extracted OTA1 with ``signoff sim signoff/modulator.toml BENCH
---corner C -j 1``, one corner at a time, the other cells as schematics. PSRR ran 5 mismatch samples
-(``--samples 5``). The run folders are ``build/ota1pm/BENCH_CORNER``. With sixteen cycles before the hold,
-ota1_loop finds no operating point at ff_cold, ss_cold and tt, and its margins there come from a scratch
-harness that puts the extracted netlist into the held decks of the earlier six-cycle runs and evaluates the
-return ratio with the bench's own functions. At ss_hot the harness and the bench agree to 0.1 deg.
+The modulator benches were run on the extracted OTA1 by ``make check`` on a clean clone (``signoff run
+signoff/modulator.toml``), the other cells as schematics. PSRR is the worst of 30 fixed-seed mismatch samples
+at each corner.
 
-.. list-table:: Extracted OTA1 in the modulator benches
+.. list-table:: Extracted OTA1 in the modulator benches, ``make check``
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 16 16 16 16
 
    * - Figure (limit)
-     - ff_cold
+     - tt
+     - ss_cold
      - ss_hot
-     - Status
+     - ff_cold
    * - ota1_loop, pm_deg (at least 60)
-     - 77.0 (harness)
+     - 87.00
+     - 91.96
      - 91.91
-     - met at ss_hot, no bench figure at ff_cold
+     - 77.05
    * - ota1_loop, cm_pm_deg (at least 45)
-     - 63.9 (harness)
+     - 67.78
+     - 66.21
      - 70.15
-     - met at ss_hot, no bench figure at ff_cold
+     - 63.92
    * - settle, t_settle_ns (at most 100)
-     - 58.10
-     - 78.36
-     - met
-   * - psrr, psrr_db, worst of 5 samples (at least 40)
-     - 60.02
-     - 52.35
-     - met
+     - 74.73
+     - 82.92
+     - 78.93
+     - 58.00
+   * - psrr, psrr_db, worst of 30 samples (at least 40)
+     - 58.32
+     - 47.50
+     - 50.84
+     - 58.43
    * - ota1_ol, dc_gain_db (at least 60)
-     - not run
+     - 71.16
+     - 68.46
      - 66.26
-     - met at ss_hot
+     - 75.15
 
-mod_dc at tt with din = 0.5 (``build/ota1pm/mod_dc_tt``) reads 0.451 mW of power against 0.6 mW. It was not
-run at din = -0.5.
-
-The differential margin is taken at the worst crossing of one, and the worst is in p1 at every corner. The
-harness gives 92.0 deg at ss_cold and 87.0 deg at tt. The return ratio has a shelf at about -1 dB from the
+The differential margin is taken at the worst crossing of one, and the worst is in p1 except at ss_hot. The
+return ratio has a shelf at about -1 dB from the
 crossover to 100 MHz, and its gain margin in p1 is 5.1 to 6.0 dB, so it does not fall 6 dB below one
 right after the crossover. Before the drivers were lengthened to 0.8 um and Cc raised to 3.7 pF, the ratio
 stayed within about 1 dB of one up to 200 MHz, and the extracted OTA1 read 40.71 deg at ff_cold and, at
@@ -244,6 +244,4 @@ Planted layout fault
 
 Not run
 -------
-Antenna rules and voltages across devices are not checked. Wire resistance is not extracted. The modulator
-benches on the extracted OTA1 ran only at ff_cold and ss_hot, and PSRR only with 5 mismatch samples, not the
-30 of its row. ota1_ol, noise, mod_dc and switch_ron were not run on the extracted OTA1.
+Antenna rules and voltages across devices are not checked. Wire resistance is not extracted.
