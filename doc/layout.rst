@@ -223,7 +223,8 @@ at each corner.
 
 The differential margin is taken at the worst crossing of one, and the worst is in p1 except at ss_hot. The
 return ratio has a shelf at about -1 dB from the
-crossover to 100 MHz, and its gain margin in p1 is 5.1 to 6.0 dB, so it does not fall 6 dB below one
+crossover to 100 MHz, and its gain margin in p1 is 5.1 to 6.0 dB (a scratch run of the loop decks on the
+extracted netlist, not a bench), so it does not fall 6 dB below one
 right after the crossover. Before the drivers were lengthened to 0.8 um and Cc raised to 3.7 pF, the ratio
 stayed within about 1 dB of one up to 200 MHz, and the extracted OTA1 read 40.71 deg at ff_cold and, at
 the worst crossing, 28.6 deg at ss_cold. The cause and the trials are in the design failures.
