@@ -133,9 +133,12 @@ points of the same schematics.
      - CI at twice its aim: one 320-cycle run of mod_dc took about 21 minutes and CI about 55 minutes on
        8 cores.
      - moderate
-     - @R14_FIGURES@ ``doc/simulation_cost.rst`` gives the side-by-side times and the comparison with a
+     - Not met. The deck keeps only the vectors that ``mod_dc.py`` reads (0.23 GB of memory against 1.84 GB),
+       but it took 945 s of CPU against 954 s for the landed deck, run side by side at tt, because every
+       looser time step stopped with trouble at node vdd. With OTA1 extracted one run takes about 36 minutes
+       of CPU. ``doc/simulation_cost.rst`` gives the side-by-side times and the comparison with a
        reference run at reltol 1e-4 and a 1 ns step.
-     - the CI time of ``make check``; density at every corner
+     - the CPU time of mod_dc; density at every corner
    * - R15
      - The comparator, clock generator and bias had no bench of their own, so the crossings had nothing short
        to run.
