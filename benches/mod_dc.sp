@@ -11,6 +11,9 @@
 * supply, ramped from zero
 vsup vsupply 0 pwl(0 0 1u {vdd})
 rsup vsupply vdd 1
+* decoupling of the analog rail: without it the comparator's output latch, resolving on the supply ramp,
+* stopped the run at ss_cold with "timestep too small" at vdd
+cdecap vdd vss 100p
 vgnd vss 0 0
 
 * references and common mode through their source resistances

@@ -336,3 +336,28 @@ integrator at 1.13 and 0.08 V at ff_cold, so the walk is not set by the first in
 fixed here, so the margins above at ff_cold, ss_cold and tt come from the scratch harness on the six-cycle
 states. At ss_hot the bench runs, and it agrees with the harness. ota2_loop at ss_hot reads 94.55 deg and
 66.61 deg of common-mode margin with the worst-crossing reading (``build/ota1pm/ota2_loop_ss_hot``).
+
+mod_dc stopped on the supply ramp at ss_cold
+--------------------------------------------
+With the final cells and OTA1 extracted, mod_dc at ss_cold with din = 0.5 stopped 0.757 us into the supply
+ramp with "timestep too small" at node vdd, in the full sign-off run and again alone. A run of the same deck
+that saved every node up to that instant showed the comparator's output latch and the DAC logic of both
+integrators resolving from mid-rail levels as the supply rose. The bench supply had no decoupling, so the
+latch current went straight into vdd through the 1 Ohm source resistance. A 100 pF decoupling capacitor on
+vdd, which any analog rail on the chip has, took the run past that point.
+
+mod_dc past its time-out with OTA1 extracted
+--------------------------------------------
+The extracted OTA1 has one device for each finger (372 devices, against 64 instances in the schematic), and
+mod_dc took about 36 minutes of CPU for each run, so every run of the full sign-off passed the bench's
+40-minute time-out on a loaded machine and gave no value. The time-out is now 100 minutes. The cost itself is
+not reduced (``doc/simulation_cost.rst``).
+
+Circuit fault lost with the extracted OTA1
+------------------------------------------
+The planted circuit fault removed l= from OTA1's input devices in the schematic. Once the modulator benches
+simulate the extracted OTA1, the patched schematic is no longer simulated, and the fault check stopped with
+an error (a device with no length) instead of a failing row. The fault now sets the input pair to the kit's
+minimum length in both the schematic and the layout script, and the layout is rebuilt before the check.
+With it, the extracted OTA1 reads 58.83 dB of DC gain at ss_hot against the 60 dB row
+(``signoff sim signoff/modulator.toml ota1_ol --corner ss_hot`` on a patched copy).

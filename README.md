@@ -88,7 +88,8 @@ Run the tests, which are the project's own measurement tests, the OTA1 layout wi
 A whole `make check` took @CITIME@ minutes on 8 cores, most of it the eleven 320-cycle runs of mod_dc, each
 about 36 minutes of CPU with OTA1 extracted. This is more than the 30 minutes that the specification aims
 at; `doc/simulation_cost.rst` records the settings tried. The sign-off also plants one circuit fault,
-`tests/faults/input_pair_default_length.patch`, in a copy of the project, and the ota1_gain row must fail
+`tests/faults/input_pair_minimum_length.patch` (OTA1's input pair at the kit's minimum length, drawn and
+netlisted), in a copy of the project, and the ota1_gain row must fail
 with it.
 
 `make layout` writes `build/layout/ota1.gds` and measures it. `make crossings` runs each block's shortest
