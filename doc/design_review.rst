@@ -127,7 +127,8 @@ points of the same schematics.
      - serious
      - The noise bench splits the estimate by source. OTA1's cascodes added as much noise as its input pair
        in p2, because Cc holds their sources at high frequency. OTA1 and the integrator 1 capacitors were
-       doubled, Cc raised to 3 pF and the pair widened. @R13_FIGURES@ ``doc/noise.rst`` gives the split.
+       doubled, Cc raised to 3.7 pF and the pair widened. The estimate is 10.35 uV worst (ss_hot, OTA1
+       extracted, ``make check``). ``doc/noise.rst`` gives the split.
      - noise (stretch row), sndr (pending with the model)
    * - R14
      - CI at twice its aim: one 320-cycle run of mod_dc took about 21 minutes and CI about 55 minutes on

@@ -58,12 +58,19 @@ The rows and their limits are the specification's. "E" marks a figure with OTA1 
 | OTA2 phase margin | at least 45 deg | 93.07 deg | ff_cold, p2 | met |
 | OTA2 common-mode loop margin | at least 45 deg | 58.29 deg | ff_cold, local loop, p1 | met |
 @MODDC@
-| in-band noise, an estimate from .noise (stretch) | at most 15 uV | @NOISE@ | @NOISEWHERE@ | @NOISESTATUS@ |
-@BLOCKS@
+| in-band noise, an estimate from .noise (stretch) | at most 15 uV | 10.35 uV | ss_hot | met (stretch), E |
+| comparator decides +-1 mV after full scale of the other sign | all four decisions | all four | every corner | met |
+| comparator delay, clock to q, 1 mV decisions | at most 20 ns | 1.899 ns | ss_cold | met |
+| clock generator non-overlap gap, every edge | at least 2 ns | 3.046 ns | ff_cold | met |
+| clock generator phase order, every edge | every edge | every edge | every corner | met |
+| clock generator supply current with its switch loads, tt | at most 40 uA | 6.235 uA | tt | met |
+| bias supply current with the bench current, tt | at most 50 uA | 24.58 uA | tt | met |
+| cascode headroom (Vds - Vdsat) of the bias cell and both OTAs, held in p1 | at least 0 mV | 5.39 mV | ss_hot, bias reference cascode | met, E |
+| vcmi, held in p1 (stretch) | 0.68 to 0.72 V | 0.69986 V | tt | met (stretch), E |
 | SNDR, model agreement, supply spur, sinc3, flow | | | | not built, open |
 
 OTA1 alone (`signoff run signoff/ota1.toml`): DRC has no violation, LVS matches (64 devices, 15 ports), and the
-ota1_alone row (DC gain of the extracted OTA1 in its open-loop deck, at least 60 dB) reads @ALONE@. The
+ota1_alone row (DC gain of the extracted OTA1 in its open-loop deck, at least 60 dB) reads 66.26 dB worst (ss_hot). The
 planted layout fault, `tests/faults/layout_cc_first_stage.patch`, is caught by LVS. `doc/layout.rst`
 describes the layout, `doc/noise.rst` the noise estimate by contributor, `doc/simulation_cost.rst` the CPU
 time of mod_dc, and `doc/design_review.rst` and `doc/failures.rst` the faults found and their fixes.
