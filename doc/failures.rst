@@ -174,8 +174,11 @@ In the reference run of mod_dc at ss_cold (din = 0.5, reltol = 1e-4 with a 1 ns 
 dc_ref.ss_cold under build/simcost), the output common mode of OTA1 sat 74 to 98 mV above vcm at the end of
 every p1 to the end of the run, and within 6 mV of it at the end of p2. OTA2's sat 17 to 20 mV above.
 startup_us therefore reads 126.09 us against the 20 us row, and the mod_dc deck itself reads the same
-(run new_ss_cold). At tt both read 3.63 us. The cause
-was not looked into and no fix is made.
+(run new_ss_cold). At tt both read 3.63 us. Those runs had OTA1's drivers at 0.5 um and Cc at 3 pF, where the
+differential loop of OTA1 had almost no margin at its last unity crossing (the note on the phase margin read at
+the first crossing only, below). With the drivers at 0.8 um, Cc at 3.7 pF and OTA1 extracted, mod_dc at
+ss_cold with din = 0.5 reads a start-up of 6.17 us and a density error of 0 (a ``signoff sim`` run of the
+deck with the supply decoupling described below).
 
 Load row of OTA1 off its centroid
 ---------------------------------
