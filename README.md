@@ -57,7 +57,10 @@ The rows and their limits are the specification's. "E" marks a figure with OTA1 
 | OTA1 common-mode loop margin (CMFB and local loop) | at least 45 deg | 63.92 deg | ff_cold, local loop, p1 | met, E |
 | OTA2 phase margin | at least 45 deg | 93.07 deg | ff_cold, p2 | met |
 | OTA2 common-mode loop margin | at least 45 deg | 58.29 deg | ff_cold, local loop, p1 | met |
-@MODDC@
+| density error at +-0.5 of full scale, 256 cycles | at most 0.04 | 0 | tt +0.5, ss_cold +-0.5, ss_hot -0.5, ff_cold +0.5 | met, E, single runs (see below) |
+| density error at -0.75, 0 and +0.75, tt | at most 0.04 | not run on the final deck | tt | see below |
+| start-up | at most 20 us | 6.17 us | ss_cold, din = +0.5 | met, E, single runs |
+| power at tt | at most 0.6 mW | 0.452 mW | tt, din = +0.5 | met, E |
 | in-band noise, an estimate from .noise (stretch) | at most 15 uV | 10.35 uV | ss_hot | met (stretch), E |
 | comparator decides +-1 mV after full scale of the other sign | all four decisions | all four | every corner | met |
 | comparator delay, clock to q, 1 mV decisions | at most 20 ns | 1.899 ns | ss_cold | met |
@@ -92,8 +95,12 @@ Run the tests, which are the project's own measurement tests, the OTA1 layout wi
 
     make check
 
-A whole `make check` took @CITIME@ minutes on 8 cores, most of it the eleven 320-cycle runs of mod_dc, each
-about 36 minutes of CPU with OTA1 extracted. This is more than the 30 minutes that the specification aims
+The mod_dc figures above come from single `signoff sim signoff/modulator.toml mod_dc` runs of the final deck
+(tt +0.5, ss_cold +-0.5, ss_hot -0.5, ff_cold +0.5), not from a whole `make check`. The last whole
+`make check` on a clean clone, before the supply decoupling of mod_dc and its longer time-out, took 71 minutes on
+8 cores and gave no mod_dc figure, because every run passed the 40-minute time-out of that time. With OTA1
+extracted each of the eleven 320-cycle runs of mod_dc takes about 37 minutes of CPU, so a whole `make check`
+is expected to take about 105 to 115 minutes. This is more than the 30 minutes that the specification aims
 at; `doc/simulation_cost.rst` records the settings tried. The sign-off also plants one circuit fault,
 `tests/faults/input_pair_minimum_length.patch` (OTA1's input pair at the kit's minimum length, drawn and
 netlisted), in a copy of the project, and the ota1_gain row must fail
