@@ -44,7 +44,9 @@ and rppd resistors. `cells/modulator.spice` is the top; the benches include it.
 OTA1 is drawn (`layout/ota1.py`) and every modulator bench that contains it simulates its extracted netlist
 (capacitance only); the other blocks are schematics with wire-load estimates. The figures are the worst over
 the locked corners (tt; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C), from one run of
-`make check` on a clean clone (`signoff run signoff/modulator.toml` and `signoff run signoff/ota1.toml`).
+`make check` on a clean clone (`signoff run signoff/modulator.toml` and `signoff run signoff/ota1.toml`),
+made before the last changes to mod_dc and to the planted circuit fault, which change no other bench. The mod_dc
+rows come from single runs of the final deck, as described under Use.
 The rows and their limits are the specification's. "E" marks a figure with OTA1 extracted.
 
 | row | limit | worst | where | status |
