@@ -12,9 +12,14 @@ check: test pending layout signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn OTA1, its rule checks, and Magic's extraction with the parallel fingers merged, which the
+# benches simulate (the configurations name it as OTA1's extracted netlist)
 layout:
 	$(KLAYOUT_PYTHON) layout/ota1.py build/layout/ota1.gds
 	$(KLAYOUT_PYTHON) layout/rules.py build/layout/ota1.gds
+	signoff extract layout/magic.toml ota1
+	cp build/extracted/ota1.spice build/layout/ota1.magic.spice
+	$(PYTHON) layout/reduce.py build/layout/ota1.magic.spice build/layout/ota1.spice
 
 # both configurations simulate the drawn OTA1, so the GDS comes first; every run is made before the verdict
 signoff: layout

@@ -160,6 +160,24 @@ Because the extraction gives the wiring of OTA1, its cell holds no wire-load est
 keep theirs. ``make check`` runs ``make layout`` before ``signoff run`` of both configurations, so the GDS
 exists for each.
 
+Simulated netlist
+-----------------
+Magic extracts each gate stripe as a transistor of its own, so OTA1 comes out with 342 transistors where the
+schematic has 48, and every bench pays for each of them. ``make layout`` therefore extracts the layout once
+through ``layout/magic.toml`` (a configuration with no rows) and passes Magic's netlist to
+``layout/reduce.py``. The script merges the fingers that share all four nets, the length and the finger width
+into one transistor with ``ng`` fingers and the total width, and sums the drawn source and drain areas and
+perimeters net by net. The kit uses given junction areas as they are, and its mismatch scales with the total
+gate area, so the merged device has the junctions and the mismatch spread of its fingers together. Every
+capacitor, MIM unit and resistor of the extraction is kept as it is. The result, 55 transistors, is named as
+OTA1's ``extracted`` netlist in both configurations, so signoff matches it against the schematic and compares
+its capacitance with Magic's before any bench uses it. ``tests/test_reduce.py`` covers the merge.
+
+Side by side at ss_cold with two mismatch samples of the psrr bench, the merged netlist took 42 s of CPU
+against 104 s for Magic's netlist, and read 51.3 and 52.9 dB against 50.6 and 52.4 dB. The draws differ
+because twenty fingers draw twenty offsets where the merged device draws one of the same spread
+(``build/cost/psrr_new`` and ``build/cost/psrr_landed``, run at the same time).
+
 Results
 -------
 The sign-off figures come from ``signoff run signoff/ota1.toml`` on the layout of this revision. DRC has no
