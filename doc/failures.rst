@@ -152,13 +152,38 @@ set by the bench logic for v (the note on the held operating point far from the 
 Looser tolerances stop the modulator transient
 ----------------------------------------------
 Every setting of mod_dc looser than gear at reltol = 3e-4 and trtol = 7 stopped with "timestep too small"
-and trouble at node vdd, 2 to 41 us into the run, each time while a clock phase driver switched in the first
-20 ns after a clock edge. Raising itl4 to 50, gmin to 1e-10, pivrel to 1e-2, adding a 1e12 Ohm shunt on every
-node, switching to KLU, or replacing the rppd resistors by ideal ones in a scratch copy did not move the
-failure. The settings tried were reltol = 1e-3 (with trtol 7 or 20), and reltol = 3e-4 with trtol = 10 or 20 and a
-5 or 20 ns maximum step, all at tt with din = 0.5 on the schematic (runs new_tt, v1 to v5, c1, q1, q6, q7 and
-diag under build/simcost). The cause was not found, so the deck keeps the landed tolerances (Simulation
-cost, Settings tried).
+and trouble at node vdd, 2 to 50 us into the run. The settings tried were reltol = 1e-3 (with trtol 7 or
+20, gear or trapezoidal), and reltol = 3e-4 with trtol = 10 or 20 and a 5 or 20 ns maximum step, at tt and
+ss_cold with din = 0.5 on the schematic. Raising gmin to 1e-10, pivrel to 1e-2, a shunt of 1e9 to 1e12 Ohm
+on every node, KLU, and ideal resistors in place of the rppd resistors moved the stop but did not remove it.
+
+With ``set ngdebug`` ngspice reports node vdd as NaN. A passive Verilog-A monitor placed on all 259 nets of
+the flattened netlist, which adds no current and leaves the time points unchanged, printed every Newton
+iterate outside -3 to 3 V, and showed the sequence at the stop of the reproducer (tt, reltol = 1e-3,
+7.09143 us):
+
+1. The last accepted point lies 13 ns after a rising clock edge, with p1 still low. The next step, 0.66 ns
+   long, jumps the rising edge of p1, where the comparator starts to evaluate.
+2. The first Newton update puts the comparator's latch, drain and tail nodes at -15 to +9 V. Within five
+   iterations q and dout reach 461 V and vdd 38 V, and the whole circuit then grows a hundred to a thousand
+   times an iteration, until an iterate near 1e7 V makes the PSP source-junction current of OTA2's trim
+   device NaN. The kit's PSP and r3_cmc models have no ``$limit``, so nothing bounds a Newton update.
+3. ngspice starts each retry from the last iterate of the failed attempt, so every smaller step evaluates
+   NaN in its first iteration, and the step shrinks until the run stops.
+
+An iteration that diverges without an overflow can come back, so the stop is a matter of chance once such
+steps are frequent. Over the first 7.2 us, the landed tolerances had 5 steps with an iterate beyond 3 V (the
+largest 6 V), reltol = 1e-3 had 188 (36 beyond 10 V), and reltol = 1e-3 with trtol = 20 had 236. The default
+charge tolerance of 1e-14 C is ten times the charge of the comparator's and the clock generator's small nodes,
+so the truncation error test does not follow their edges. chgtol = 1e-16 put 151 points on the p1 edge where
+the default put 24, and cut such steps to 2 at reltol = 1e-3, but the full deck at reltol = 1e-3 and trtol =
+20 with it still stopped (39.1 us at tt, 32.9 us at ss_cold), and it doubles the points a microsecond, which
+takes away most of the saving. These were scratch runs of mod_dc and of a reproducer cut from it at 7.2 us,
+whose folders were not kept. ngspice raises any itl4 below 100 to 100, so itl4 trials change nothing.
+
+No cell or bench change was found that keeps the Newton iterates bounded on a long step. A fix needs Newton
+limiting in the device models or a retry from the last accepted solution, both in the kit or the simulator,
+so the deck keeps the landed tolerances (Simulation cost, Settings tried).
 
 Held operating point at ss_cold
 -------------------------------
@@ -353,8 +378,9 @@ mod_dc past its time-out with OTA1 extracted
 --------------------------------------------
 The extracted OTA1 has one device for each finger (372 devices, against 64 instances in the schematic), and
 mod_dc took about 36 minutes of CPU for each run, so every run of the full sign-off passed the bench's
-40-minute time-out on a loaded machine and gave no value. The time-out is now 100 minutes. The cost itself is
-not reduced (``doc/simulation_cost.rst``).
+40-minute time-out on a loaded machine and gave no value. The time-out is now 100 minutes. The benches now
+simulate Magic's netlist with the parallel fingers of each transistor merged (55 transistors, by
+``layout/reduce.py``), and one run of mod_dc at tt takes 1063 s of CPU (``doc/simulation_cost.rst``).
 
 Circuit fault lost with the extracted OTA1
 ------------------------------------------
@@ -364,3 +390,12 @@ an error (a device with no length) instead of a failing row. The fault now sets 
 minimum length in both the schematic and the layout script, and the layout is rebuilt before the check.
 With it, the extracted OTA1 reads 58.83 dB of DC gain at ss_hot against the 60 dB row
 (``signoff sim signoff/modulator.toml ota1_ol --corner ss_hot`` on a patched copy).
+
+Cascode headroom lost at fast and hot
+-------------------------------------
+The first run of ``make crossings`` found the bias cell's cascodes and the pcas cascodes of both OTAs out of
+saturation at ff and 85 C, by up to 122 mV at 1.08 V (x_fast_hot_low) and 119 mV at 1.32 V with worst-case
+passives (x_fast_wcs). The sign-off corners pair fast devices with cold only, where the least headroom is
+positive. The cascode gates come from vcm and from resistor drops, which do not follow the thresholds with
+temperature. The OTAs still meet their rows at both crossings. Not fixed: the item stays open
+(``doc/crossings.rst``).
