@@ -1,7 +1,6 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/modulator.toml
-CONFIGS := signoff/modulator.toml signoff/ota1.toml
 DIN ?= 0.3
 CORNER ?= tt
 
@@ -21,9 +20,12 @@ layout:
 	cp build/extracted/ota1.spice build/layout/ota1.magic.spice
 	$(PYTHON) layout/reduce.py build/layout/ota1.magic.spice build/layout/ota1.spice
 
-# both configurations simulate the drawn OTA1, so the GDS comes first; every run is made before the verdict
+# both configurations simulate the drawn OTA1, so the GDS comes first. The small OTA1 configuration runs on
+# two cores beside the modulator's, whose last long runs leave cores idle; its report follows the modulator's
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@signoff run signoff/ota1.toml -j 2 > build/ota1.signoff.log 2>&1 & drawn=$$!; status=0; \
+	  signoff run signoff/modulator.toml || status=1; \
+	  wait $$drawn || status=1; cat build/ota1.signoff.log; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"

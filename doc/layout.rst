@@ -258,8 +258,10 @@ read 48.46 dB. With the present driver length and Cc they read 52.35 dB (``build
 Planted layout fault
 --------------------
 ``tests/faults/layout_cc_first_stage.patch`` returns both compensation capacitors to the first-stage outputs
-(gp, gn) instead of the cascode sources (sp, sn). It is a ``[[fault]]`` of ``signoff/ota1.toml``, rebuilt by
-``make layout``, and LVS catches it.
+(gp, gn) instead of the cascode sources (sp, sn). It is a ``[[fault]]`` of ``signoff/ota1.toml``. Because
+``make layout`` extracts OTA1 through signoff's layout-against-schematic match before it merges the fingers, the
+build itself refuses the patched layout, and the fault is given as that command with the message that the
+layout does not match the schematic.
 
 Not run
 -------

@@ -62,7 +62,7 @@ time while a phase driver switched. The runs were made at tt:
    * - reltol = 1e-3, trtol = 20
      - 8.06 us
      - ``new_tt``
-   * - reltol = 1e-3, trtol = 20, itl4 = 50
+   * - reltol = 1e-3, trtol = 20, itl4 = 50 (ngspice raises any itl4 below 100 to 100, so this is the run above)
      - 8.06 us
      - ``v2.tt``
    * - reltol = 1e-3
@@ -85,7 +85,37 @@ time while a phase driver switched. The runs were made at tt:
      - ``c1.tt``
 
 A scratch copy of the trtol = 20 run with ideal resistors in place of the rppd resistors stopped as well, at
-5.14 us, so the resistor model alone does not cause it. The cause was not found.
+5.14 us, so the resistor model alone does not cause it.
+
+Once the bench supply had its 100 pF decoupling, the full 320-cycle deck was tried again with four looser
+settings at tt and at ss_cold, on the schematic (folders ``build/sc2/F1.tt`` to ``build/sc2/F4.ss_cold``). Every one stopped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting (otherwise as landed)
+     - stopped at, tt
+     - stopped at, ss_cold
+   * - trapezoidal, reltol = 1e-3
+     - 18.21 us
+     - 18.03 us
+   * - gear, reltol = 1e-3, vntol = 1e-6
+     - 26.62 us
+     - 0.76 us
+   * - gear, reltol = 1e-3, trtol = 20
+     - 26.23 us
+     - 5.53 us
+   * - trapezoidal, reltol = 1e-3, trtol = 20
+     - 50.25 us
+     - 2.80 us
+
+Over the first 40 cycles, the run that got furthest at tt (gear, reltol = 1e-3, trtol = 20) needed 176
+accepted points a cycle against 547 for the landed tolerances, and 40 s of CPU against 113 s (``build/sc2/s3``
+and ``s0``), which is the saving that a looser step would give. The cause of the stops is a Newton iteration
+that diverges when a step jumps an edge of p1 while the comparator starts to evaluate. The kit's device models
+have no voltage limiting, the iterates grow until one is NaN, and ngspice starts every retry from that
+iterate (Design failures, Looser tolerances stop the modulator transient). A lower charge tolerance makes the
+step follow those edges, but the runs with it still stopped and needed twice the points a microsecond.
 
 Settings that kept the landed tolerances ran through, but saved little. Over the first 12 us, KLU took 7 %
 more time than the default solver (runs ``q2`` and ``q3``), trapezoidal integration needed 4 % fewer points
@@ -189,13 +219,38 @@ with the same figures (density 0.5, start-up 3.63 us, 0.530 mW). With reltol = 1
 with trouble at node vdd as before. Neither was run beside the landed deck. The supply resistance is
 therefore not the cause.
 
-With OTA1 simulated from its extracted layout, as the sign-off does, one run of mod_dc at ss_cold took 2158 s
-of CPU, against 1624 s for the schematic OTA1 at the same corner (``new_ss_cold``). The two runs were not
-made at the same time and the OTA1 sizes differ (the extracted run had drivers of 0.5 um and 3 pF of Cc), so
-the figure shows the order of the cost of extraction and no more.
+The extracted OTA1
+------------------
+Magic extracts every finger of OTA1 as its own transistor, 342 where the schematic has 48, and the benches
+first simulated that netlist. They now simulate it with the parallel fingers merged (55 transistors,
+``layout/reduce.py``, described in the layout notes). Both netlists were run side by side at tt with din =
+0.5, the deck as it is, on the same machine at the same time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA1 netlist
+     - CPU time
+     - density, start-up, power
+     - run
+   * - Magic's, 342 transistors (commit 694aa09)
+     - 2318 s
+     - 0.5, 3.8294 us, 0.45234 mW
+     - ``build/cost/landed_tt`` in a checkout of 694aa09
+   * - merged, 55 transistors
+     - 1063 s
+     - 0.5, 3.8294 us, 0.4523 mW
+     - ``build/cost/reduced_tt``
+
+The merged netlist takes 46 % of the CPU time. The two runs decide alike up to cycle 192, and their
+integrator peaks in the window differ by 0.3 %. Against a reference run on the merged netlist at reltol =
+1e-4 with a 1 ns step (``build/cost/ref_tt``, 1585 s of CPU), both part at cycle 137, where the reference's
+x2 is -0.17 mV at the decision edge, a tie that any difference decides. In the window the merged run differs
+from the reference in 28 decisions (the Magic netlist in 36), and its x1 and x2 peaks lie within 0.12 % and
+0.17 % of the reference's. REF_SS_COLD_TEXT
 
 Not run
 -------
 The landed deck was not run at ss_cold, because it solves the same points as the current deck. No tighter
-reference than reltol = 1e-4 with a 1 ns step was run. No setting was tried at a corner other than tt, and
+reference than reltol = 1e-4 with a 1 ns step was run. Looser settings were tried at tt and ss_cold only, and
 every run used din = 0.5 only.

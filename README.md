@@ -76,7 +76,7 @@ The rows and their limits are the specification's. "E" marks a figure with OTA1 
 
 OTA1 alone (`signoff run signoff/ota1.toml`): DRC has no violation, LVS matches (64 devices, 15 ports), and the
 ota1_alone row (DC gain of the extracted OTA1 in its open-loop deck, at least 60 dB) reads 66.26 dB worst (ss_hot). The
-planted layout fault, `tests/faults/layout_cc_first_stage.patch`, is caught by LVS. `doc/layout.rst`
+planted layout fault, `tests/faults/layout_cc_first_stage.patch`, is refused by the layout-against-schematic match that `make layout` runs. `doc/layout.rst`
 describes the layout, `doc/noise.rst` the noise estimate by contributor, `doc/simulation_cost.rst` the CPU
 time of mod_dc, and `doc/design_review.rst` and `doc/failures.rst` the faults found and their fixes.
 
