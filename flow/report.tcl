@@ -31,19 +31,20 @@ puts "timing hold_fast [worst_slack -min -corner fast]"
 puts "timing setup_fast [worst_slack -max -corner fast]"
 puts "timing hold_slow [worst_slack -min -corner slow]"
 
-# register to register paths only, so that no undelayed input delay dilutes the ratio
+# register to register paths only, so that no undelayed input delay dilutes the ratio; the arrival is read in
+# seconds because get_property rounds it to the report's digits
 proc last_arrival {delay corner} {
     set ends [find_timing_paths -path_delay $delay -corner $corner \
         -from [all_registers -clock_pins] -to [all_registers -data_pins]]
     if {![llength $ends]} { error "no register path at $corner" }
     set end [lindex $ends 0]
     set points [get_property $end points]
-    return [list [get_property $end startpoint] [get_property $end endpoint] [get_property [lindex $points end] arrival]]
+    return [list [get_property $end startpoint] [get_property $end endpoint] [expr {[[lindex $points end] arrival] * 1e9}]]
 }
 
 proc arrival_between {delay corner from to} {
     set points [get_property [lindex [find_timing_paths -path_delay $delay -corner $corner -from $from -to $to] 0] points]
-    return [get_property [lindex $points end] arrival]
+    return [expr {[[lindex $points end] arrival] * 1e9}]
 }
 
 lassign [last_arrival max slow] late_from late_to late_derated

@@ -80,7 +80,8 @@ def derate_pct(values):
         raise FlowError("register path without delay")
     late = values["late_derated"] / values["late_plain"] - 1
     early = 1 - values["early_derated"] / values["early_plain"]
-    return 100 * min(late, early)
+    # the timer keeps delays in single precision, which leaves the ratio some 1e-5 % short of the derate
+    return round(100 * min(late, early), 3)
 
 
 def route_violations(log_text, report_path):

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -78,12 +79,16 @@ def derates(late, early):
 
 
 def test_derate_known_answer():
-    assert run.derate_pct(run.parse_timing(timing_text())) == pytest.approx(5.0, abs=0.01)
+    assert run.derate_pct(run.parse_timing(timing_text())) == 5.0
 
 
 def test_derate_takes_the_smaller_side():
     assert run.derate_pct(derates(1.05, 0.98)) == pytest.approx(2.0)
     assert run.derate_pct(derates(1.02, 0.95)) == pytest.approx(2.0)
+
+
+def test_derate_missing_on_part_of_the_path_reads_short():
+    assert run.derate_pct(derates(1.0495, 0.95)) == pytest.approx(4.95)
 
 
 def test_derate_of_wrong_sign_reads_negative():
@@ -133,3 +138,11 @@ def test_route_unfinished_fails(tmp_path):
         run.route_violations(log, tmp_path / "absent.rpt")
     with pytest.raises(run.FlowError):
         run.route_violations("", tmp_path / "absent.rpt")
+
+
+def test_script_without_flow_prints_nothing(tmp_path):
+    environment = dict(os.environ, FLOW_HOME=str(tmp_path))
+    result = subprocess.run([sys.executable, os.path.join(FLOW, "run.py"), "--out", str(tmp_path / "run")],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert result.stdout == ""
