@@ -13,7 +13,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY = 0.65
 
-# the rails' via stacks on the east and west rings sit 0.4 um from the die edge, too close for a Metal3 pin
+# a Metal3 pin on the east or west edge can land 0.39 um from the via stack at the end of a rail
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 export CTS_CLUSTER_SIZE = 8
