@@ -158,5 +158,8 @@ replica's cascode reads -122 mV, the reference cascode -72 mV, and the pcas casc
 are set by levels that do not follow the thresholds as they fall with temperature (vcm for the nbias2
 replica's cascode, a resistor drop for pcas), so each cascode drain comes within its saturation voltage. The
 OTAs still meet their gain, margin and settling rows at both crossings, and their gain there is 4 to 7 dB
-below that at ff_cold. The case is not mended. It stays open in ``signoff/pending`` (item
+below that at ff_cold. At both crossings the headroom of each cascode and of the device below it adds up to
+less than zero (-53 mV for the reference pair, -58 mV for the nbias2 pair, -4 and -26 mV for OTA2's load and
+cascode), so no resizing of the bias cell alone keeps both saturated (Design failures, Cascode headroom lost
+at fast and hot). The case is not mended. It stays open in ``signoff/pending`` (item
 ``crossing_headroom``) until the bias replicas are resized and every corner is run again.

@@ -393,9 +393,130 @@ With it, the extracted OTA1 reads 58.83 dB of DC gain at ss_hot against the 60 d
 
 Cascode headroom lost at fast and hot
 -------------------------------------
-The first run of ``make crossings`` found the bias cell's cascodes and the pcas cascodes of both OTAs out of
-saturation at ff and 85 C, by up to 122 mV at 1.08 V (x_fast_hot_low) and 119 mV at 1.32 V with worst-case
-passives (x_fast_wcs). The sign-off corners pair fast devices with cold only, where the least headroom is
-positive. The cascode gates come from vcm and from resistor drops, which do not follow the thresholds with
-temperature. The OTAs still meet their rows at both crossings. Not fixed: the item stays open
-(``doc/crossings.rst``).
+The first run of ``make crossings`` found it. The bias bench reads a negative headroom at both fast and hot crossings (-122.3 mV at x_fast_hot_low and
+-119.5 mV at x_fast_wcs, set by the nbias2 replica cascode), while the least figure of the four sign-off
+corners is 5.4 mV (reference cascode, ss_hot). Every cascode in the bench is stacked on a device whose gate
+voltage sets the room for both, and at ff and 85 C that gate voltage is smaller than the two saturation
+voltages together. The table gives Vds - Vdsat of each cascode and of the device below it, from
+``signoff sim`` of the bias bench at each corner with the present cells (OTA1 extracted, the rest schematic).
+The static load is that of OTA2, whose devices carry their schematic names.
+
+.. list-table:: Headroom in mV, cascode and the device below it
+   :header-rows: 1
+
+   * - Corner
+     - Reference cascode
+     - xref
+     - Sum
+     - nbias2 cascode
+     - nbias2 sink
+     - Sum
+     - OTA2 pcas cascode
+     - OTA2 static load
+     - Sum
+   * - tt
+     - 30.4
+     - 15.8
+     - 46.2
+     - 28.3
+     - 46.5
+     - 74.8
+     - 45.0
+     - 78.7
+     - 123.7
+   * - ss_cold
+     - 135.7
+     - 16.2
+     - 151.9
+     - 206.1
+     - 0.6
+     - 206.7
+     - 132.2
+     - 112.8
+     - 245.0
+   * - ss_hot
+     - 5.4
+     - 8.1
+     - 13.5
+     - 45.3
+     - 8.9
+     - 54.2
+     - 30.3
+     - 71.3
+     - 101.6
+   * - ff_cold
+     - 65.2
+     - 21.6
+     - 86.8
+     - 22.0
+     - 83.6
+     - 105.6
+     - 58.3
+     - 91.6
+     - 149.9
+   * - x_slow_cold
+     - 147.0
+     - 5.1
+     - 152.1
+     - 202.9
+     - 3.2
+     - 206.1
+     - 160.5
+     - 101.1
+     - 261.6
+   * - x_slow_bcs
+     - 158.4
+     - -6.0
+     - 152.4
+     - 199.2
+     - 6.1
+     - 205.3
+     - 189.9
+     - 88.9
+     - 278.8
+   * - x_fast_hot_low
+     - -72.3
+     - 19.7
+     - -52.6
+     - -122.3
+     - 64.3
+     - -58.0
+     - -52.1
+     - 48.1
+     - -4.0
+   * - x_fast_wcs
+     - -82.0
+     - 28.8
+     - -53.2
+     - -119.5
+     - 63.3
+     - -56.2
+     - -92.5
+     - 66.8
+     - -25.7
+
+A negative sum means that no split of the available voltage keeps both devices saturated. Resizing can
+only move headroom between the two, and the split also moves by 200 mV or more from cold to hot, because
+the cascode gate drops (a resistor drop for the reference and pcas cascodes, vcm for the nbias2 cascode) do
+not follow the thresholds. Scratch operating points of the bias bench's own deck, with the bias cell edited
+and the eight corners run, showed the cost of each move:
+
+- Shortening xrcas to 12 um brings the reference cascode to -20.5 mV at x_fast_wcs, but xref then runs
+  30 to 55 mV below saturation at every corner. The mirrored currents follow, so pcas_ua rises from 5.15 to
+  5.58 uA at ss_cold, and pbias_ua falls from 4.41 to 3.23 uA, because the pbias cascode hangs on the same
+  gate and starves its sink. At 7 um the reference cascode reaches +3.5 mV, with pcas_ua 17 % high and
+  pbias_ua 37 % low at ss_cold.
+- A wider reference cascode (128/0.5 um) lowers its Vdsat by only 4 mV at 85 C, so the sum at x_fast_wcs
+  stays near -50 mV.
+- The nbias2 cascode cannot reach 0 mV with its gate on vcm. A narrower cascode raises its Vgs, but the same
+  step lowers the sink's drain at cold. At 1/0.3 um it reads -103.5 mV at x_fast_hot_low while the sink's
+  drain at ss_cold falls to 89 mV. At 0.5/0.5 um it reads -104.8 mV with the sink's drain at 54 mV. Wider
+  devices read worse.
+- For the pcas cascodes the sum is -4.0 mV at x_fast_hot_low and -25.7 mV at x_fast_wcs, so tens of mV of
+  cascode headroom there put the static loads 30 to 60 mV into triode at those corners, and a fixed resistor
+  drop carries that loss to every corner.
+
+No change to the bias cell met the figure, and the cell is unchanged. A fix needs a larger gate voltage on
+the lower devices at ff and 85 C (the reference and sink geometries follow those of the OTAs) or a gate for
+the nbias2 replica cascode that is made from its own sink, which the bias bench does not accept as a
+cascode on vcm. The figure at the crossings stays open.
