@@ -13,10 +13,14 @@ module sinc3 #(
     // (2^(WIDTH-1)) still fits, so WIDTH = 3 log2(R) + 1 is the least that works
     logic [WIDTH-1:0] integrator1, integrator2, integrator3;
     logic [WIDTH-1:0] comb1_delay, comb2_delay, comb3_delay;
-    logic [WIDTH-1:0] comb1, comb2, comb3;
+    logic [WIDTH-1:0] sum3, comb1, comb2, comb3;
     logic [DECIMATION_LOG2-1:0] phase;
 
     // integrators at the modulator rate
+    // the combs take the third sum as it is written, not a clock later, so that a word covers the bits up to
+    // two clocks before its valid and the third word after reset is already a full window
+    assign sum3 = integrator3 + integrator2;
+
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             integrator1 <= '0;
@@ -25,7 +29,7 @@ module sinc3 #(
         end else begin
             integrator1 <= integrator1 + WIDTH'(bitstream);
             integrator2 <= integrator2 + integrator1;
-            integrator3 <= integrator3 + integrator2;
+            integrator3 <= sum3;
         end
     end
 
@@ -36,7 +40,7 @@ module sinc3 #(
     end
 
     // combs at the output rate
-    assign comb1 = integrator3 - comb1_delay;
+    assign comb1 = sum3 - comb1_delay;
     assign comb2 = comb1 - comb2_delay;
     assign comb3 = comb2 - comb3_delay;
 
@@ -50,7 +54,7 @@ module sinc3 #(
         end else begin
             valid <= &phase;
             if (&phase) begin
-                comb1_delay <= integrator3;
+                comb1_delay <= sum3;
                 comb2_delay <= comb1;
                 comb3_delay <= comb2;
                 data <= comb3;
