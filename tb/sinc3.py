@@ -82,9 +82,10 @@ def reset(folder):
 def main():
     if len(sys.argv) not in (2, 3) or sys.argv[1] not in FIGURES:
         raise BadRun("usage: sinc3.py bench|reset [FOLDER]")
-    folder = os.path.abspath(sys.argv[2] if len(sys.argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
-    if not os.path.isdir(folder):
+    folder = sys.argv[2] if len(sys.argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder or not os.path.isdir(folder):
         raise BadRun(f"no folder {folder!r} (give one or set SIGNOFF_DIR)")
+    folder = os.path.abspath(folder)
     figure = {"bench": bench, "reset": reset}[sys.argv[1]](folder)
     print(f"{FIGURES[sys.argv[1]]} = {figure}")
 

@@ -159,3 +159,11 @@ def test_a_decimator_that_does_not_compile_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "RTL", str(broken))
     with pytest.raises(bench.BadRun, match="compile"):
         bench.reset(str(tmp_path))
+
+
+@pytest.mark.parametrize("arguments", [["bench"], ["reset", "no/such/folder"], ["other", "."], []])
+def test_bench_command_needs_a_run_folder_and_a_known_bench(arguments, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(sys, "argv", ["sinc3.py", *arguments])
+    with pytest.raises(bench.BadRun):
+        bench.main()
