@@ -45,7 +45,7 @@ Verification
 
 Every figure below comes from the RTL in Icarus Verilog 13.0 (``iverilog -g2012``). Logic is simulated at
 one corner, and its timing corners belong to the flow. The figures are from one run on the code of commit
-8348c6c::
+22ce2d9::
 
     signoff sim signoff/modulator.toml sinc3 sinc3_reset -j 1 --out build/sinc3/run
 
