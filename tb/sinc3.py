@@ -11,7 +11,7 @@ import sinc3_vectors  # noqa: E402
 
 RTL = os.path.join(os.path.dirname(HERE), "rtl", "sinc3.sv")
 FIGURES = {"bench": "failures", "reset": "unknowns"}
-# lines of vvp that void a run
+# lines of iverilog or vvp that void a run
 FAILED = re.compile(r"(?i)^\s*fatal\b|\berror\b|\bsorry:|i give up")
 
 
