@@ -39,6 +39,9 @@ and rppd resistors. `cells/modulator.spice` is the top; the benches include it.
 | bias | vdd vss iref vrefp vcm nbias pcas pbias nbias2 vcmi | cascode mirror from the 10 uA bench current; vcmi from an rppd divider between vrefp and vcm |
 | modulator | vdd vss vinp vinn vrefp vrefn vcm clk iref dout | the top |
 
+The sinc3 decimator that follows the modulator in the sensor's logic is `rtl/sinc3.sv` (SystemVerilog,
+R = 128, 22-bit unsigned words at 20 kHz); `doc/decimator.rst` gives its ports, timing and verification.
+
 ## Results
 
 OTA1 is drawn (`layout/ota1.py`) and every modulator bench that contains it simulates its extracted netlist
@@ -117,9 +120,12 @@ bench at the crossings of the specification's ranges (`crossings/crossings.toml`
 | folder | contents |
 |---|---|
 | `cells/` | the blocks as SPICE subcircuits |
-| `layout/` | the OTA1 layout script, its plot and the rule measurement |
+| `layout/` | the OTA1 layout script, its plot, the rule measurement, and the merge of the extracted netlist's parallel fingers (`reduce.py`, `magic.toml`) |
+| `rtl/` | the sinc3 decimator |
+| `tb/` | the decimator's self-checking testbench and its Icarus reset test, with the command that runs them |
+| `model/` | the Python model: so far the ideal loop and the model's own sinc3 |
 | `crossings/` | the corners at the crossings of the ranges, for `make crossings` |
 | `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`), and `gate_loads.py`, which writes the gate loads of the clock generator and comparator benches from the cells |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
-| `doc/` | the design review table, the notes on design failures and the simulation cost of mod_dc |
+| `doc/` | the design review table, the notes on design failures, the layout, the noise estimate, the crossings, the decimator and the simulation cost of mod_dc |
