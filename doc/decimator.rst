@@ -92,3 +92,36 @@ sinc3_bench         sinc3.failures       max 0   0      build/sinc3/run, tt
 sinc3_reset         sinc3_reset.unknowns max 0   0      build/sinc3/run, tt
 sinc3_bench, fault  sinc3.failures       above 0 114    a patched copy, tt
 =================== ==================== ======= ====== ===========================
+
+Implementation
+--------------
+
+``flow/run.py`` takes the RTL through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (found through
+``FLOW_HOME``) up to the finished, routed block, with the settings of ``flow/config.mk``. Yosys reads the
+SystemVerilog with its built-in slang front end. The clock is 2.56 MHz (390.625 ns) with 0.2 ns of setup and
+0.05 ns of hold uncertainty, and every cell and net delay is derated by 5 % (late 1.05, early 0.95). The
+inputs are driven by ``sg13g2_buf_4`` and budgeted at 2 ns from the clock at the registers. The pins are
+placed on the north and south edges only, because a pin on the east or west edge can land too close to the
+via stack at the end of a rail (see :doc:`failures`).
+
+``flow/report.tcl`` reads the routed database and its extracted parasitics into OpenSTA at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and prints the worst slack of both kinds at both. The
+derate is printed as the ratio of a register-to-register arrival with and without the derate, so that a
+derate that the flow lost reads 0. Route violations are counted from the detailed router's report.
+
+The figures below are from one run at commit ee00da6, with no corners of its own
+(the two timing corners are the libraries above)::
+
+    signoff sim signoff/modulator.toml flow -j 1 --out build/flow/run
+
+================== ========================= ========== ========
+Row                Figure                    Limit      Result
+================== ========================= ========== ========
+flow_setup         worst setup slack, slow   at least 0 381.86 ns
+flow_hold          worst hold slack, fast    at least 0 0.104 ns
+flow_derate        derate in the timing      at least 5 5 %
+flow_drc           detailed route violations at most 0  0
+================== ========================= ========== ========
+
+The same run gives 386.7 ns of setup slack at the fast corner and 0.315 ns of hold slack at the slow one.
+The block holds 1742 cells (23560 um2) in a core of 42326 um2, and the flow took 232 s of CPU time.

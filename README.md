@@ -75,7 +75,13 @@ The rows and their limits are the specification's. "E" marks a figure with OTA1 
 | bias supply current with the bench current, tt | at most 50 uA | 24.58 uA | tt | met |
 | cascode headroom (Vds - Vdsat) of the bias cell and both OTAs, held in p1 | at least 0 mV | 5.39 mV | ss_hot, bias reference cascode | met, E |
 | vcmi, held in p1 (stretch) | 0.68 to 0.72 V | 0.69986 V | tt | met (stretch), E |
-| SNDR, model agreement, supply spur, sinc3, flow | | | | not built, open |
+| sinc3 self-checking bench, failed comparisons | 0 | 0 | tt (logic) | met |
+| sinc3 reset test, unknown outputs | 0 | 0 | tt (logic) | met |
+| sinc3 flow: setup slack, slow library, 5 % derate | at least 0 | 381.86 ns | slow | met |
+| sinc3 flow: hold slack, fast library, 5 % derate | at least 0 | 0.104 ns | fast | met |
+| sinc3 flow: derate in the timing | at least 5 % | 5 % | both | met |
+| sinc3 flow: detailed route violations | 0 | 0 | | met |
+| SNDR, model agreement, supply spur | | | | not built, open |
 
 OTA1 alone (`signoff run signoff/ota1.toml`): DRC has no violation, LVS matches (64 devices, 15 ports), and the
 ota1_alone row (DC gain of the extracted OTA1 in its open-loop deck, at least 60 dB) reads 66.26 dB worst (ss_hot). The
@@ -86,8 +92,8 @@ time of mod_dc, and `doc/design_review.rst` and `doc/failures.rst` the faults fo
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Magic,
-Netgen, KLayout's Python module and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list of open items in
+Netgen, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts (found through `FLOW_HOME`), KLayout's
+Python module and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list of open items in
 `signoff/pending`.
 
 Run the modulator at the typical corner on a DC input and print its density (`din` is the input as a share
