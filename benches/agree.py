@@ -1,0 +1,128 @@
+"""Agreement of the model with the transistors on bitstream density at +0.3 of full scale."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import held  # noqa: E402
+import probes  # noqa: E402
+import waves  # noqa: E402
+from model import modulator  # noqa: E402
+
+DECK = os.path.join(ROOT, "benches", "agree.sp")
+START, FIRST, COUNT = 2e-6, 64, 256
+INTEGRATORS = {"x1": ("v(xdut.x1p)", "v(xdut.x1n)"), "x2": ("v(xdut.x2p)", "v(xdut.x2n)")}
+# the states are read at the end of the p2 that precedes the clock edge of the first counted cycle, where both
+# integrators have settled and the comparator has not yet been clocked
+BEFORE_EDGE = 5e-9
+TIMEOUT = 5700
+DIN = re.compile(r"(?im)^\.param\s+din\s*=\s*([-+0-9.eE]+)\s*$")
+FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error|"
+                    r"undefined parameter|unable to open|is not a valid|too (few|many) parameters|no such command")
+
+
+class BadRun(Exception):
+    pass
+
+
+def deck_input(text):
+    """The dc input of the deck, in units of full scale, which the model is given too."""
+    found = DIN.findall(text)
+    if len(found) != 1:
+        raise BadRun(f"the deck sets din {len(found)} times")
+    return float(found[0])
+
+
+def to_units(volts, vrefp, vrefn):
+    """A differential integrator output in the model's units, which are the span of the reference."""
+    span = vrefp - vrefn
+    if not span > 0:
+        raise BadRun(f"reference span {span:g} V is not positive")
+    return volts / span
+
+
+def read_run(path, period, threshold, vrefp, vrefn):
+    """The decisions (+1 or -1) of the counted cycles, and x1 and x2 in model units at the start of the first."""
+    table = waves.read_table(path, ["v(dout)"] + [name for pair in INTEGRATORS.values() for name in pair])
+    time = table["time"]
+    decisions = waves.bits(time, table["v(dout)"], waves.sample_times(START, period, FIRST, COUNT), threshold)
+
+    instant = START + FIRST * period - BEFORE_EDGE
+    if not time[0] <= instant <= time[-1]:
+        raise BadRun(f"{path}: the start of cycle {FIRST} lies outside the run")
+    states = []
+    for plus, minus in INTEGRATORS.values():
+        volts = np.interp(instant, time, table[plus]) - np.interp(instant, time, table[minus])
+        states.append(to_units(float(volts), vrefp, vrefn))
+    return decisions, states[0], states[1]
+
+
+def model_decisions(folder, inputs, x1, x2):
+    """The model's decisions for the inputs from the state (x1, x2). The ideal loop reads nothing from folder."""
+    state = modulator.State(x1, x2)
+    decisions = []
+    for u in inputs:
+        state, v = modulator.step(state, u)
+        decisions.append(v)
+    return np.array(decisions, dtype=float)
+
+
+def densities(transistor, model):
+    if len(transistor) != len(model) or len(model) == 0:
+        raise BadRun(f"{len(transistor)} transistor decisions against {len(model)} of the model")
+    return float(np.mean(transistor)), float(np.mean(model))
+
+
+def simulate(folder, header, netlist):
+    text = held.deck_body(DECK, header, netlist)
+    try:
+        lost = probes.lost_in(text, folder)
+    except (probes.ProbeError, KeyError) as error:
+        raise BadRun(f"probes not checked: {error}") from None
+    if lost:
+        raise BadRun(f"probed names that the netlist lacks: {', '.join(lost)}")
+    with open(os.path.join(folder, "agree.sp"), "w") as stream:
+        stream.write(text)
+    done = subprocess.run(["ngspice", "-b", "agree.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, "agree.log"), "w") as stream:
+        stream.write(log)
+    bad = [line.strip() for line in log.split("\n") if FAILED.search(line)]
+    if done.returncode != 0 or bad:
+        raise BadRun(f"ngspice: {(bad or ['exit code %d' % done.returncode])[0]} (see agree.log)")
+    return os.path.join(folder, "agree.txt")
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vrefp = float(os.environ["SIGNOFF_VREFP"])
+    vrefn = float(os.environ["SIGNOFF_VREFN"])
+    period = 1 / float(os.environ["SIGNOFF_FCLK"])
+
+    with open(DECK) as stream:
+        din = deck_input(stream.read())
+
+    table = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    transistor, x1, x2 = read_run(table, period, vdd / 2, vrefp, vrefn)
+    model = model_decisions(folder, [din] * COUNT, x1, x2)
+    density_transistor, density_model = densities(transistor, model)
+
+    print(f"x1_start = {x1:.6f}")
+    print(f"x2_start = {x2:.6f}")
+    print(f"density_transistor = {density_transistor:.6f}")
+    print(f"density_model = {density_model:.6f}")
+    print(f"density_diff = {abs(density_transistor - density_model):.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BadRun, waves.BadWaveform, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"agree: {error}")
