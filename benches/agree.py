@@ -73,10 +73,12 @@ def model_decisions(folder, inputs, x1, x2):
     return np.array(decisions, dtype=float)
 
 
-def densities(transistor, model):
+def agreement(transistor, model):
+    """Both densities of +-1 decisions over the same cycles, and the size of their difference."""
     if len(transistor) != len(model) or len(model) == 0:
         raise BadRun(f"{len(transistor)} transistor decisions against {len(model)} of the model")
-    return float(np.mean(transistor)), float(np.mean(model))
+    density_transistor, density_model = float(np.mean(transistor)), float(np.mean(model))
+    return density_transistor, density_model, abs(density_transistor - density_model)
 
 
 def simulate(folder, header, netlist):
@@ -112,13 +114,13 @@ def main():
     table = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     transistor, x1, x2 = read_run(table, period, vdd / 2, vrefp, vrefn)
     model = model_decisions(folder, [din] * COUNT, x1, x2)
-    density_transistor, density_model = densities(transistor, model)
+    density_transistor, density_model, difference = agreement(transistor, model)
 
     print(f"x1_start = {x1:.6f}")
     print(f"x2_start = {x2:.6f}")
     print(f"density_transistor = {density_transistor:.6f}")
     print(f"density_model = {density_model:.6f}")
-    print(f"density_diff = {abs(density_transistor - density_model):.6f}")
+    print(f"density_diff = {difference:.6f}")
 
 
 if __name__ == "__main__":

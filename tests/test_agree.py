@@ -1,0 +1,192 @@
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+import agree  # noqa: E402
+import waves  # noqa: E402
+from model import modulator  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PERIOD = 1 / 2.56e6
+VREFP, VREFN, VCM = 0.9, 0.3, 0.6
+CYCLES = agree.FIRST + agree.COUNT
+NAMES = ["time", "v(dout)", "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+
+
+def ideal_run(level=0.3, cycles=CYCLES + 1):
+    """Every cycle's state at its start and its decision, from the ideal loop started slightly off zero."""
+    state, states, decisions = modulator.State(0.05, -0.02), [], []
+    for _ in range(cycles):
+        states.append((state.x1, state.x2))
+        state, v = modulator.step(state, level)
+        decisions.append(v)
+    return np.array(states), np.array(decisions)
+
+
+def write_run(path, states, decisions, cycles=CYCLES + 1):
+    """A table shaped like the bench's: dout follows each decision 3 ns after the rising clock edge, and each
+    integrator moves to its next state over the first 60 ns of p2."""
+    time, dout, x1, x2 = [0.0], [0.0], [0.0], [0.0]
+    for cycle in range(cycles):
+        edge = agree.START + cycle * PERIOD
+        level = 1.2 if decisions[cycle] > 0 else 0.0
+        now, after = states[cycle], states[cycle + 1] if cycle + 1 < len(states) else states[cycle]
+        for instant, bit, (first, second) in [(edge + 3e-9, dout[-1], now), (edge + 4e-9, level, now),
+                                              (edge + PERIOD / 2 + 5e-9, level, now), (edge + PERIOD / 2 + 65e-9, level, after)]:
+            time.append(instant)
+            dout.append(bit)
+            x1.append(first)
+            x2.append(second)
+    span = VREFP - VREFN
+    x1, x2 = np.array(x1) * span, np.array(x2) * span
+    columns = [time, dout, VCM + x1 / 2, VCM - x1 / 2, VCM + x2 / 2, VCM - x2 / 2]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(NAMES), comments="")
+    return str(path)
+
+
+def read(path):
+    return agree.read_run(path, PERIOD, 0.6, VREFP, VREFN)
+
+
+def test_states_and_decisions_of_the_counted_cycles(tmp_path):
+    states, decisions = ideal_run()
+    first = agree.FIRST
+    # the neighbouring cycles and the opposite signs must all read differently for the test to bite
+    assert min(abs(states[first][0]), abs(states[first][1])) > 0.05
+    assert not np.allclose(states[first], states[first - 1], atol=0.02)
+    assert not np.allclose(states[first], states[first + 1], atol=0.02)
+    read_decisions, x1, x2 = read(write_run(tmp_path / "run.txt", states, decisions))
+    assert (x1, x2) == pytest.approx(tuple(states[first]), abs=1e-6)
+    assert list(read_decisions) == list(decisions[first:first + agree.COUNT])
+
+
+def test_model_from_the_read_state_repeats_the_run(tmp_path):
+    states, decisions = ideal_run()
+    transistor, x1, x2 = read(write_run(tmp_path / "run.txt", states, decisions))
+    model = agree.model_decisions(str(tmp_path), [0.3] * agree.COUNT, x1, x2)
+    assert list(model) == list(transistor)
+    assert agree.agreement(transistor, model)[2] == 0
+
+
+def test_model_decisions_by_hand():
+    assert list(agree.model_decisions(".", [0.2, 0.2], 0.0, 0.0)) == [1, -1]
+    assert list(agree.model_decisions(".", [0.2, 0.2], 0.0, -0.01)) == [-1, 1]
+
+
+def test_a_state_read_one_cycle_late_breaks_the_agreement(tmp_path):
+    states, decisions = ideal_run()
+    transistor, _, _ = read(write_run(tmp_path / "run.txt", states, decisions))
+    x1, x2 = states[agree.FIRST + 1]
+    model = agree.model_decisions(str(tmp_path), [0.3] * agree.COUNT, x1, x2)
+    assert list(model) != list(transistor)
+
+
+def test_units_are_the_reference_span():
+    assert agree.to_units(0.3, VREFP, VREFN) == pytest.approx(0.5)
+    assert agree.to_units(-0.15, VREFP, VREFN) == pytest.approx(-0.25)
+    with pytest.raises(agree.BadRun):
+        agree.to_units(0.3, VREFN, VREFP)
+
+
+def capacitor_areas(path):
+    """Total cap_cmim area between each pair of nets, and the set of unit sizes, of one cell."""
+    areas, sizes = {}, set()
+    with open(path) as stream:
+        for line in stream:
+            match = re.match(r"^x\w+\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", line)
+            if match:
+                pair = (match[1], match[2])
+                areas[pair] = areas.get(pair, 0.0) + float(match[3]) * float(match[4])
+                sizes.add((match[3], match[4]))
+    return areas, sizes
+
+
+def test_scaling_matches_the_capacitor_ratios():
+    first, first_sizes = capacitor_areas(os.path.join(ROOT, "cells", "sc1.spice"))
+    second, second_sizes = capacitor_areas(os.path.join(ROOT, "cells", "sc2.spice"))
+    # equal unit capacitors, so that the fringe cancels in every ratio
+    assert len(first_sizes) == 1 and len(second_sizes) == 1
+    span = VREFP - VREFN
+    sampling, integrating = first[("topp", "bottomp")], first[("sump", "outp")]
+    assert first[("topn", "bottomn")] == sampling and first[("sumn", "outn")] == integrating
+    state, dac, integrating_2 = second[("topp", "bottomxp")], second[("topp", "bottomdp")], second[("sump", "outp")]
+
+    # a cycle with u - v = 1 moves x1 by Cs1/Ci1 of the span, and a decision moves x2 by Cs2d/Ci2 of it
+    assert agree.to_units(sampling / integrating * span, VREFP, VREFN) == pytest.approx(modulator.A1)
+    assert agree.to_units(dac / integrating_2 * span, VREFP, VREFN) == pytest.approx(modulator.A2)
+
+    # one unit of x1 moves x2 by Cs2x/Ci2 of the span
+    x1_volts = span
+    assert agree.to_units(state / integrating_2 * x1_volts, VREFP, VREFN) == pytest.approx(modulator.C2)
+
+
+def test_agreement_is_a_size_in_both_orders():
+    higher, lower = np.array([1, 1, 1, -1]), np.array([1, -1, 1, -1])
+    assert agree.agreement(higher, lower) == pytest.approx((0.5, 0.0, 0.5))
+    assert agree.agreement(lower, higher) == pytest.approx((0.0, 0.5, 0.5))
+
+
+def test_unequal_or_empty_streams_fail():
+    with pytest.raises(agree.BadRun):
+        agree.agreement(np.ones(256), np.ones(255))
+    with pytest.raises(agree.BadRun):
+        agree.agreement(np.array([]), np.array([]))
+
+
+def test_the_deck_input_is_read_once():
+    with open(agree.DECK) as stream:
+        assert agree.deck_input(stream.read()) == pytest.approx(0.3)
+    with pytest.raises(agree.BadRun):
+        agree.deck_input("* deck\n.param tstart=2u\n")
+    with pytest.raises(agree.BadRun):
+        agree.deck_input("* deck\n.param din=0.3\n.param din=0.5\n")
+
+
+def test_the_deck_solves_as_mod_dc_does():
+    with open(agree.DECK) as stream:
+        deck = stream.read()
+    with open(os.path.join(ROOT, "benches", "mod_dc.sp")) as stream:
+        reference = stream.read()
+    for text in (deck, reference):
+        assert ".include modulator_dc.inc" in text
+        assert ".option" not in text
+    assert re.findall(r"(?m)^tran .*$", deck) == re.findall(r"(?m)^tran .*$", reference)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(waves.BadWaveform):
+        read(str(tmp_path / "absent.txt"))
+
+
+def test_garbled_run_fails():
+    with pytest.raises(waves.BadWaveform):
+        read(os.path.join(CASES, "agree_garbled.txt"))
+
+
+def test_run_without_a_state_column_fails(tmp_path):
+    states, decisions = ideal_run()
+    path = write_run(tmp_path / "run.txt", states, decisions)
+    with open(path) as stream:
+        text = stream.read().replace("v(xdut.x2n)", "v(xdut.x2m)", 1)
+    with open(path, "w") as stream:
+        stream.write(text)
+    with pytest.raises(waves.BadWaveform):
+        read(path)
+
+
+def test_run_cut_short_fails(tmp_path):
+    states, decisions = ideal_run()
+    with pytest.raises(waves.BadWaveform):
+        read(write_run(tmp_path / "run.txt", states, decisions, cycles=CYCLES - 1))
+
+
+def test_run_that_ends_before_the_first_counted_cycle_fails(tmp_path):
+    states, decisions = ideal_run()
+    with pytest.raises((waves.BadWaveform, agree.BadRun)):
+        read(write_run(tmp_path / "run.txt", states, decisions, cycles=agree.FIRST - 2))
