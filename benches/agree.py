@@ -81,6 +81,13 @@ def agreement(transistor, model):
     return density_transistor, density_model, abs(density_transistor - density_model)
 
 
+def differing(transistor, model):
+    """How many cycles the two decide differently."""
+    if len(transistor) != len(model):
+        raise BadRun(f"{len(transistor)} transistor decisions against {len(model)} of the model")
+    return int(np.sum(np.asarray(transistor) != np.asarray(model)))
+
+
 def simulate(folder, header, netlist):
     text = held.deck_body(DECK, header, netlist)
     try:
@@ -121,6 +128,7 @@ def main():
     print(f"density_transistor = {density_transistor:.6f}")
     print(f"density_model = {density_model:.6f}")
     print(f"density_diff = {difference:.6f}")
+    print(f"decisions_differ = {differing(transistor, model)}")
 
 
 if __name__ == "__main__":

@@ -72,6 +72,7 @@ def test_model_from_the_read_state_repeats_the_run(tmp_path):
     model = agree.model_decisions(str(tmp_path), [0.3] * agree.COUNT, x1, x2)
     assert list(model) == list(transistor)
     assert agree.agreement(transistor, model)[2] == 0
+    assert agree.differing(transistor, model) == 0
 
 
 def test_model_decisions_by_hand():
@@ -130,6 +131,13 @@ def test_agreement_is_a_size_in_both_orders():
     higher, lower = np.array([1, 1, 1, -1]), np.array([1, -1, 1, -1])
     assert agree.agreement(higher, lower) == pytest.approx((0.5, 0.0, 0.5))
     assert agree.agreement(lower, higher) == pytest.approx((0.0, 0.5, 0.5))
+
+
+def test_differing_decisions_are_counted():
+    assert agree.differing(np.array([1, 1, -1, -1]), np.array([1, -1, -1, 1])) == 2
+    assert agree.differing(np.ones(256), np.ones(256)) == 0
+    with pytest.raises(agree.BadRun):
+        agree.differing(np.ones(256), np.ones(255))
 
 
 def test_unequal_or_empty_streams_fail():
