@@ -68,8 +68,9 @@ points of the same schematics.
    * - R8
      - The agreement run counts start-up cycles.
      - serious
-     - mod_dc runs 320 cycles from the supply ramp and counts cycles 64 to 319; the agree bench is not built
-       yet and will use the same window.
+     - mod_dc and agree run 320 cycles from the supply ramp and count cycles 64 to 319. agree starts the model
+       from the integrator states that the transistors reach at the start of cycle 64, and reads
+       density_diff = 0 at tt with the ideal model. The other corners are not run yet.
      - model_agreement (pending)
    * - R9
      - Quantisation noise low in the budget.

@@ -249,6 +249,15 @@ x2 is -0.17 mV at the decision edge, a tie that any difference decides. In the w
 from the reference in 28 decisions (the Magic netlist in 36), and its x1 and x2 peaks lie within 0.12 % and
 0.17 % of the reference's. REF_SS_COLD_TEXT
 
+The agree bench
+---------------
+The agree bench runs the circuit, tolerances and time step of mod_dc (the shared ``benches/modulator_dc.inc``)
+at din = 0.3 and keeps five vectors. Its run at tt (``build/agree/tt``, OTA1 extracted) took 1173 s of CPU
+(user time of the whole command), with 168759 accepted and 67777 rejected points, 848970 iterations and
+0.12 GB of memory, and read density_diff = 0. mod_dc at tt and din = 0.5 was run beside it from the same commit (``build/agree/mod_dc_tt``)
+and took 1152 s, with 167373 accepted and 67667 rejected points, and the figures of ``reduced_tt`` above. The
+two decks differ only in din and in the vectors they keep, so the 2 % between them comes from the input.
+
 Not run
 -------
 The landed deck was not run at ss_cold, because it solves the same points as the current deck. No tighter

@@ -1,0 +1,90 @@
+Model agreement
+===============
+
+The agree bench compares the transistors of the whole modulator with the Python model on the density of the
+bitstream at a DC input of +0.3 of full scale. Both are counted over the same 256 cycles (64 to 319), and the
+model starts from the integrator states that the transistors reach at the start of cycle 64, so start-up
+counts in neither. The row model_agreement holds the difference to at most 0.02 at every corner.
+
+The bench
+---------
+``benches/agree.py`` is a command bench. It runs ``benches/agree.sp`` on the corner's models and cells, the
+same circuit, tolerances and 320-cycle transient from the supply ramp as mod_dc (both decks include
+``benches/modulator_dc.inc``) with din = 0.3, and keeps only dout and the four integrator outputs. The model
+is given the din that the deck sets.
+
+The transistor run is read as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - where it is read
+   * - decision of cycle k
+     - dout against vdd / 2, three quarters of a period after the rising clock edge of cycle k, as in mod_dc
+   * - x1 and x2 at the start of cycle 64
+     - 5 ns before the rising clock edge of cycle 64, at the end of the p2 of cycle 63
+   * - units of x1 and x2
+     - differential output divided by the reference span vrefp - vrefn (0.6 V)
+
+The comparator takes the decision of cycle 64 from the x2 read there, and the model's step likewise decides on
+the state before it updates it, so the read state and the first counted decision belong together. One model
+unit of either state is 0.6 V differential because the unit capacitors of sc1 and sc2 give Cs1/Ci1 = a1 =
+1/4, Cs2x/Ci2 = c2 = 1/2 and Cs2d/Ci2 = a2 = 1/4. ``tests/test_agree.py`` checks these ratios against the
+cells.
+
+The model is stepped in ``model_decisions`` alone, which runs the ideal loop of ``model/modulator.py`` for
+256 cycles at u = din from the read state. It takes the run folder so that measured block parameters can be
+read there in its place.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - density_diff
+     - abs(mean(v) of the transistors - mean(v) of the model), v = +1 or -1, the row's figure
+   * - density_transistor, density_model
+     - the two densities
+   * - decisions_differ
+     - cycles that the two decide differently
+   * - x1_start, x2_start
+     - the read states, in model units
+
+For the ideal loop the sum of u - v over the window is the change of x1 divided by a1, so each density is
+din less the change of x1 over 64 (a1 times 256 cycles). Both runs start from the same x1, and x1 stays
+within about -0.2 to +0.6 at this input, so the ends of x1 alone can part the densities by about 0.01.
+The rest of the row's margin is taken by any input error of the transistors (gain, offset, charge
+injection), which the ideal model does not have.
+
+Results
+-------
+One run was made, at tt on the schematic cells with OTA1 extracted (``signoff sim signoff/modulator.toml
+agree --corner tt -j 1 --out build/agree/tt``, bench script of commit 518bd05):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+   * - x1_start, x2_start
+     - 0.056269, 0.047332
+   * - density_transistor
+     - 0.296875
+   * - density_model
+     - 0.296875
+   * - density_diff
+     - 0 (at most 0.02)
+
+The run's table was read again with the final bench script, which gives the same figures and
+decisions_differ = 0, so the model and the transistors decide alike in every counted cycle. Read at the
+start of every counted cycle in the same way, the transistor states stay within 0.0002 (x1) and 0.004 (x2)
+of the model's, although the model's x2 passes within 0.0007 of zero. That reading was made once outside the
+bench.
+
+The other corners (ss_cold, ss_hot, ff_cold) were not run, so the row stays open. At ss_cold, mod_dc's
+deck parts from its tighter reference during start-up, so agreement there should not be assumed from tt.
+The model is the ideal loop, with no finite gain, settling, noise or supply coupling.

@@ -75,13 +75,14 @@ The rows and their limits are the specification's. "E" marks a figure with OTA1 
 | bias supply current with the bench current, tt | at most 50 uA | 24.58 uA | tt | met |
 | cascode headroom (Vds - Vdsat) of the bias cell and both OTAs, held in p1 | at least 0 mV | 5.39 mV | ss_hot, bias reference cascode | met, E |
 | vcmi, held in p1 (stretch) | 0.68 to 0.72 V | 0.69986 V | tt | met (stretch), E |
-| SNDR, model agreement, supply spur, sinc3, flow | | | | not built, open |
+| model agreement, density at +0.3 of full scale over cycles 64 to 319 | at most 0.02 | 0 | tt, ideal model | open, E, other corners not run (`doc/model_agreement.rst`) |
+| SNDR, supply spur, sinc3, flow | | | | not built, open |
 
 OTA1 alone (`signoff run signoff/ota1.toml`): DRC has no violation, LVS matches (64 devices, 15 ports), and the
 ota1_alone row (DC gain of the extracted OTA1 in its open-loop deck, at least 60 dB) reads 66.26 dB worst (ss_hot). The
 planted layout fault, `tests/faults/layout_cc_first_stage.patch`, is refused by the layout-against-schematic match that `make layout` runs. `doc/layout.rst`
 describes the layout, `doc/noise.rst` the noise estimate by contributor, `doc/simulation_cost.rst` the CPU
-time of mod_dc, and `doc/design_review.rst` and `doc/failures.rst` the faults found and their fixes.
+time of mod_dc and agree, `doc/model_agreement.rst` the agree bench and its run at tt, and `doc/design_review.rst` and `doc/failures.rst` the faults found and their fixes.
 
 ## Use
 
@@ -105,7 +106,8 @@ The mod_dc figures above come from single `signoff sim signoff/modulator.toml mo
 `make check` on a clean clone, before the supply decoupling of mod_dc and its longer time-out, took 71 minutes on
 8 cores and gave no mod_dc figure, because every run passed the 40-minute time-out of that time. With OTA1
 extracted each of the eleven 320-cycle runs of mod_dc takes about 37 minutes of CPU, so a whole `make check`
-is expected to take about 105 to 115 minutes. This is more than the 30 minutes that the specification aims
+is expected to take about 105 to 115 minutes. The agree bench adds four runs of the same deck, one a corner, which
+lengthen it further; that estimate does not include them. This is more than the 30 minutes that the specification aims
 at; `doc/simulation_cost.rst` records the settings tried. The sign-off also plants one circuit fault,
 `tests/faults/input_pair_minimum_length.patch` (OTA1's input pair at the kit's minimum length, drawn and
 netlisted), in a copy of the project, and the ota1_gain row must fail
@@ -125,7 +127,7 @@ bench at the crossings of the specification's ranges (`crossings/crossings.toml`
 | `tb/` | the decimator's self-checking testbench and its Icarus reset test, with the command that runs them |
 | `model/` | the Python model: so far the ideal loop and the model's own sinc3 |
 | `crossings/` | the corners at the crossings of the ranges, for `make crossings` |
-| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`), and `gate_loads.py`, which writes the gate loads of the clock generator and comparator benches from the cells |
+| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, the whole-modulator circuit `modulator_dc.inc` that mod_dc and agree share, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`, `agree.py`), and `gate_loads.py`, which writes the gate loads of the clock generator and comparator benches from the cells |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
-| `doc/` | the design review table, the notes on design failures, the layout, the noise estimate, the crossings, the decimator and the simulation cost of mod_dc |
+| `doc/` | the design review table, the notes on design failures, the layout, the noise estimate, the crossings, the decimator, the model agreement and the simulation cost of mod_dc and agree |
