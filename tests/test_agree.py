@@ -167,6 +167,14 @@ def test_the_deck_solves_as_mod_dc_does():
     assert re.findall(r"(?m)^tran .*$", deck) == re.findall(r"(?m)^tran .*$", reference)
 
 
+def test_the_read_out_follows_the_deck_clock():
+    with open(agree.DECK) as stream:
+        deck = stream.read()
+    assert re.search(r"(?m)^\.param .*\btstart=2u\b", deck) and agree.START == pytest.approx(2e-6)
+    stop = float(re.search(r"(?m)^tran \S+ ([\d.]+)u ", deck)[1]) * 1e-6
+    assert agree.START + (agree.FIRST + agree.COUNT) * PERIOD <= stop
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(waves.BadWaveform):
         read(str(tmp_path / "absent.txt"))
