@@ -247,7 +247,15 @@ integrator peaks in the window differ by 0.3 %. Against a reference run on the m
 1e-4 with a 1 ns step (``build/cost/ref_tt``, 1585 s of CPU), both part at cycle 137, where the reference's
 x2 is -0.17 mV at the decision edge, a tie that any difference decides. In the window the merged run differs
 from the reference in 28 decisions (the Magic netlist in 36), and its x1 and x2 peaks lie within 0.12 % and
-0.17 % of the reference's. REF_SS_COLD_TEXT
+0.17 % of the reference's.
+
+At ss_cold the merged run (``build/cost/reduced_ss_cold``, 1140 s of CPU) and its reference at reltol =
+1e-4 with a 1 ns step (``build/cost/ref_ss_cold``, 1771 s) both read a density of 0.5, and start-up times of
+6.37 us and 6.17 us. They first part at cycle 157, where x2 at the decision edge is -3.44 mV in the reference
+and +1.29 mV in the run. In the window they differ in 8 decisions, and the run's x1 and x2 peaks lie within
+0.02 % and 0.33 % of the reference's, so the merged netlist meets the 2 % aim at ss_cold, which the earlier
+deck above missed. These two runs shared the machine with other simulations, so their CPU times are
+comparable with each other only.
 
 The agree bench
 ---------------
