@@ -1,0 +1,315 @@
+"""The model's parameters at one corner, from block simulations that this module runs itself."""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, BENCHES)
+sys.path.insert(0, os.path.dirname(BENCHES))
+import clockgen  # noqa: E402
+import held  # noqa: E402
+import loop as loop_bench  # noqa: E402
+import loopgain  # noqa: E402
+import noise  # noqa: E402
+import psrr  # noqa: E402
+import waves  # noqa: E402
+from model import loop  # noqa: E402
+
+OSR = 128
+RIPPLE_OFFSET = 2e3
+MISMATCH_SEEDS = (1, 2, 3)
+# the swing ends where the OTA's incremental gain has fallen to this share of its gain at zero output
+SWING_GAIN_SHARE = 0.1
+SWEEP_STEP = 0.02
+SLEW_STEP_AT = 20e-9
+DIFFERENTIAL = ("dm", [(1.0, "inp"), (-1.0, "inn")])
+MISMATCH_PARTS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
+
+
+class BadBlock(Exception):
+    pass
+
+
+def held_template():
+    with open(os.path.join(BENCHES, "held.inc")) as stream:
+        return re.sub(r"(?im)^\s*\.end\s*$", "", stream.read().split("\n", 1)[1])
+
+
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise BadBlock(f"the bench text has {text.count(old)} copies of '{old}'")
+    return text.replace(old, new)
+
+
+def held_deck(title, header, netlist, template, phase, nodeset, control):
+    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", template,
+                      f".param hold={held.PHASES[phase]}", *held.held_options(nodeset), ".control", *control,
+                      ".endc", ".end", ""])
+
+
+# settled state of each held phase
+
+def settle(folder, header, netlist, template, header_text, phase, period):
+    """.nodeset file for phase, and the settled run's folder. The p2 run keeps its last two clock cycles."""
+    work = os.path.join(folder, f"settle_{phase}")
+    os.makedirs(work, exist_ok=True)
+    body = "\n".join([f".include {header}", f".include {netlist}", template])
+    start, stop = held.settle_times(header_text)
+    if phase == "p2":
+        start = stop - 2.1 * period
+    held.ngspice(work, "settle", held.settle_deck("model settle", body, phase, (start, stop)))
+    path = os.path.join(folder, f"{phase}.nodeset")
+    with open(path, "w") as stream:
+        stream.write("\n".join(held.nodesets(os.path.join(work, "settled.txt"))) + "\n")
+    return path, work
+
+
+def phase_times(work, vdd, period, header_text):
+    """Time that p2 transfers charge (p2d on until p2b off) and that p1 samples x1 (p1d on until p1b off), read
+    from the last full cycle of the settled p2 run, with the clock generator's own edges and loads."""
+    names = ["p1b", "p1d", "p2b", "p2d"]
+    table = waves.read_table(os.path.join(work, "settled.txt"), names)
+    time = table["time"]
+    _, stop = held.settle_times(header_text)
+    p2_edge = stop - 2 * period
+    p1_edge = p2_edge + period / 2
+    end = p1_edge + period / 2
+    transfer = (clockgen.enter_off(time, table["p2b"], True, vdd, p1_edge, end)
+                - clockgen.leave_off(time, table["p2d"], False, vdd, p2_edge, p1_edge))
+    sample = (clockgen.enter_off(time, table["p1b"], True, vdd, end, end + period / 2)
+              - clockgen.leave_off(time, table["p1d"], False, vdd, p1_edge, end))
+    for name, value in (("transfer", transfer), ("sample", sample)):
+        if not 0.3 * period < value < 0.5 * period:
+            raise BadBlock(f"{name} time {value * 1e9:.1f} ns does not fit in half a clock period")
+    return transfer, sample
+
+
+# small-signal figures
+
+def open_loop(folder, header, netlist, deck, nodeset):
+    """(DC gain in V/V, gbw in Hz) of an OTA from its open-loop deck, held in p2."""
+    body = held.deck_body(os.path.join(BENCHES, deck), header, netlist)
+    held_lines = [".param hold=0", *held.held_options(nodeset), ".control"]
+    name = os.path.splitext(deck)[0]
+    log = held.ngspice(folder, name, re.sub(r"(?im)^\.control\b", "\n".join(held_lines), body, count=1))
+    values = dict(held.figures(log))
+    try:
+        return 10 ** (float(values["dc_gain_db"]) / 20), float(values["gbw_hz"])
+    except (KeyError, ValueError):
+        raise BadBlock(f"{name}: no dc_gain_db or gbw_hz in its log") from None
+
+
+def crossover(folder, header, netlist_text, template, instance, cell, phase, nodeset):
+    """Unity crossing of an OTA's differential loop gain in its integrator, which is beta GBW."""
+    work = os.path.join(folder, f"{cell}_loop")
+    os.makedirs(work, exist_ok=True)
+    try:
+        _, found = loop_bench.margin(work, header, netlist_text, template, instance, cell, phase, DIFFERENTIAL, nodeset)
+    except loopgain.BadLoop as error:
+        raise BadBlock(f"{cell} loop in {phase}: {error}") from None
+    if not math.isfinite(found) or found <= 0:
+        raise BadBlock(f"{cell} loop in {phase}: no unity crossing")
+    return found
+
+
+def sampled_noise(folder, header, netlist, nodesets):
+    """Input-referred noise of one sample in V rms: the noise left across the sampling capacitors by each phase,
+    and the in-band noise of OTA1 spread over the Nyquist band."""
+    body = held.deck_body(os.path.join(BENCHES, "noise.sp"), header, netlist)
+    variance = 0.0
+    for phase in ("p1", "p2"):
+        work = os.path.join(folder, f"noise_{phase}")
+        os.makedirs(work, exist_ok=True)
+        held_lines = [f".param hold={held.PHASES[phase]}", *held.held_options(nodesets[phase]), ".control"]
+        held.ngspice(work, "noise", re.sub(r"(?im)^\.control\b", "\n".join(held_lines), body, count=1))
+        try:
+            _, sampled, _ = noise.read_summary(os.path.join(work, "sampled.txt"))
+            if phase == "p2":
+                _, _, band = noise.read_summary(os.path.join(work, "band.txt"))
+                variance += OSR * band
+        except noise.BadNoise as error:
+            raise BadBlock(str(error)) from None
+        variance += sampled
+    return math.sqrt(variance), variance
+
+
+# large-signal figures
+
+def swing_deck(template):
+    """The held circuit with a swept source in each summing node's DC path, so the DC loop drives the
+    differential outputs to -vsweep."""
+    text = template
+    for stage in ("1", "2"):
+        for side, sign in (("p", 0.5), ("n", -0.5)):
+            text = replace_once(text, f"lsum{stage}{side} dsum{stage}{side} s{stage}{side} 1e12",
+                                f"eswing{stage}{side} swing{stage}{side} dsum{stage}{side} sweep 0 {sign}\n"
+                                f"lsum{stage}{side} swing{stage}{side} s{stage}{side} 1e12")
+    return text + "\nvsweep sweep 0 dc 0\n"
+
+
+def swing_of(sweep, output, error):
+    """Differential output swing on one side: the last output before the incremental gain d(output) / d(error)
+    falls below SWING_GAIN_SHARE of its gain at the first points of the sweep."""
+    output, error = np.abs(output), np.abs(error)
+    if len(output) < 20 or not np.all(np.isfinite(output)) or not np.all(np.isfinite(error)):
+        raise BadBlock("the swing sweep has too few or bad points")
+    gain = np.diff(output) / np.maximum(np.abs(np.diff(error)), 1e-15)
+    small = np.median(gain[:5])
+    if small <= 0:
+        raise BadBlock("the OTA has no gain at the start of its swing sweep")
+    low = np.nonzero(gain < SWING_GAIN_SHARE * small)[0]
+    if low.size == 0:
+        raise BadBlock(f"the gain did not fall within the sweep, up to {output[-1]:.3f} V")
+    return float(output[low[0]])
+
+
+def swings(folder, header, netlist, template, nodeset, vdd):
+    """Differential output swing of OTA1 and OTA2, the smaller of the two directions."""
+    work = os.path.join(folder, "swing")
+    os.makedirs(work, exist_ok=True)
+    vectors = "v(sweep) v(x1p) v(x1n) v(s1p) v(s1n) v(x2p) v(x2n) v(s2p) v(s2n)"
+    control = ["option reltol=1e-5 vntol=1e-9", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               f"dc vsweep 0 {vdd} {SWEEP_STEP}", f"wrdata up.txt {vectors}",
+               f"dc vsweep 0 {-vdd} {-SWEEP_STEP}", f"wrdata down.txt {vectors}"]
+    held.ngspice(work, "swing", held_deck("model swing", header, netlist, swing_deck(template), "p2", nodeset, control))
+    found = {"1": [], "2": []}
+    for name in ("up", "down"):
+        table = waves.read_table(os.path.join(work, f"{name}.txt"), vectors.split())
+        for stage in found:
+            output = table[f"v(x{stage}p)"] - table[f"v(x{stage}n)"]
+            error = table[f"v(s{stage}n)"] - table[f"v(s{stage}p)"]
+            found[stage].append(swing_of(table["v(sweep)"], output, error - error[0]))
+    return min(found["1"]), min(found["2"])
+
+
+def slew_deck(template):
+    """The held circuit with the references swapped in a 1 ns ramp, a step of a1 and a2 times 1.2 V at the outputs."""
+    text = replace_once(template, "vrp vrp_src 0 dc {vrefp} ac {acref/2}",
+                        f"vrp vrp_src 0 dc {{vrefp}} pwl(0 {{vrefp}} {SLEW_STEP_AT} {{vrefp}} {SLEW_STEP_AT + 1e-9} {{vrefn}})")
+    return replace_once(text, "vrn vrn_src 0 dc {vrefn} ac {-acref/2}",
+                        f"vrn vrn_src 0 dc {{vrefn}} pwl(0 {{vrefn}} {SLEW_STEP_AT} {{vrefn}} {SLEW_STEP_AT + 1e-9} {{vrefp}})")
+
+
+def steepest(time, signal, span=1e-9):
+    """Largest slope of a signal over any span, in V/s."""
+    grid = np.arange(time[0], time[-1], span / 10)
+    values = np.interp(grid, time, signal)
+    return float(np.max(np.abs(values[10:] - values[:-10])) / span)
+
+
+def slews(folder, header, netlist, template, nodeset):
+    """Largest slope of each differential output after the reference step, in V/s."""
+    work = os.path.join(folder, "slew")
+    os.makedirs(work, exist_ok=True)
+    vectors = "v(x1p) v(x1n) v(x2p) v(x2n)"
+    control = ["tran 0.1n 300n 0 0.2n", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               f"wrdata slew.txt {vectors}"]
+    held.ngspice(work, "slew", held_deck("model slew", header, netlist, slew_deck(template), "p2", nodeset, control))
+    table = waves.read_table(os.path.join(work, "slew.txt"), vectors.split())
+    time = table["time"]
+    found = []
+    for stage in ("1", "2"):
+        output = table[f"v(x{stage}p)"] - table[f"v(x{stage}n)"]
+        before = output[time < SLEW_STEP_AT].mean()
+        if abs(output[-1] - before) < 0.1:
+            raise BadBlock(f"OTA{stage} output moved {output[-1] - before:.3f} V after the reference step")
+        found.append(steepest(time, output))
+    return tuple(found)
+
+
+# supply coupling from mismatch
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch sections and a fixed seed."""
+    for part in MISMATCH_PARTS:
+        text, count = re.subn(rf"(?m)^(\.lib \S*corner{part}\.lib \S+?)(_mismatch)?$", r"\1_mismatch", text)
+        if count != 1:
+            raise BadBlock(f"the header has {count} .lib lines for corner{part}")
+    text, count = re.subn(r"(?m)^\.option seed=\d+", f".option seed={seed}", text)
+    if count != 1:
+        raise BadBlock("the header has no .option seed line")
+    return text
+
+
+def ripple_windows(frequency):
+    """Whole periods of the ripple in the reference and supply windows of the psrr deck."""
+    windows = []
+    for window in (psrr.REFERENCE_WINDOW, psrr.SUPPLY_WINDOW):
+        periods = math.floor((window[1] - window[0]) * frequency)
+        windows.append((window[0], window[0] + periods / frequency))
+    return windows
+
+
+def supply_coupling(folder, header_text, netlist, clock):
+    """(Hvdd, Hsig) of integrator 1 at fs - 2 kHz for the mismatch sample with the largest Hvdd / Hsig."""
+    frequency = clock - RIPPLE_OFFSET
+    with open(os.path.join(BENCHES, "psrr.sp")) as stream:
+        title, body = stream.read().split("\n", 1)
+    body = re.sub(r"(?im)^\.param vdd=.*$", "", body, count=1)
+    body = replace_once(body, "fripple=1meg", f"fripple={frequency:.9g}")
+    reference_window, supply_window = ripple_windows(frequency)
+    worst = None
+    for seed in MISMATCH_SEEDS:
+        work = os.path.join(folder, f"psrr_{seed}")
+        os.makedirs(work, exist_ok=True)
+        header = os.path.join(work, "header.spice")
+        with open(header, "w") as stream:
+            stream.write(mismatch_header(header_text, seed))
+        held.ngspice(work, "psrr", "\n".join([title, f".include {header}", f".include {netlist}", body]))
+        table = waves.read_table(os.path.join(work, "psrr.txt"), ["v(x1p)", "v(x1n)", "v(vsupply)", "v(vrp_src)", "v(vrn_src)"])
+        time = table["time"]
+        output = table["v(x1p)"] - table["v(x1n)"]
+        reference = table["v(vrp_src)"] - table["v(vrn_src)"]
+        signal = psrr.tone(time, output, frequency, reference_window) / psrr.tone(time, reference, frequency, reference_window)
+        supply = psrr.tone(time, output, frequency, supply_window) / psrr.tone(time, table["v(vsupply)"], frequency, supply_window)
+        if not signal > 0:
+            raise BadBlock(f"psrr sample {seed}: no reference tone at the output")
+        if worst is None or supply / signal > worst[0] / worst[1]:
+            worst = (supply, signal, seed)
+    return worst
+
+
+def measure(folder, notes=None):
+    """Parameters of the model at the corner of $SIGNOFF_HEADER, from simulations run in folder. notes, a dict,
+    receives the figures that are not parameters."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    with open(header) as stream:
+        header_text = stream.read()
+    with open(netlist) as stream:
+        netlist_text = stream.read()
+    found = re.search(r"(?m)^\.param vdd=([-+0-9.eE]+)\s*$", header_text)
+    if not found:
+        raise BadBlock("the header sets no vdd")
+    vdd = float(found[1])
+    found = held.FCLK.search(header_text)
+    if not found:
+        raise BadBlock("the header sets no fclk")
+    clock = float(found[1])
+    period = 1 / clock
+    template = held_template()
+
+    nodesets = {}
+    for phase in ("p1", "p2"):
+        nodesets[phase], work = settle(folder, header, netlist, template, header_text, phase, period)
+    transfer_time, sample_time = phase_times(work, vdd, period, header_text)
+
+    gain1, gbw1 = open_loop(folder, header, netlist, "ota1_ol.sp", nodesets["p2"])
+    gain2, gbw2 = open_loop(folder, header, netlist, "ota2_ol.sp", nodesets["p2"])
+    bandwidth1 = crossover(folder, header, netlist_text, template, "xota1", "ota1", "p2", nodesets["p2"])
+    bandwidth1_p1 = crossover(folder, header, netlist_text, template, "xota1", "ota1", "p1", nodesets["p1"])
+    bandwidth2 = crossover(folder, header, netlist_text, template, "xota2", "ota2", "p2", nodesets["p2"])
+    swing1, swing2 = swings(folder, header, netlist, template, nodesets["p2"], vdd)
+    slew1, slew2 = slews(folder, header, netlist, template, nodesets["p2"])
+    noise_rms, _ = sampled_noise(folder, header, netlist, nodesets)
+    supply, signal, seed = supply_coupling(folder, header_text, netlist, clock)
+    if notes is not None:
+        notes.update(ota1_gbw_hz=gbw1, ota2_gbw_hz=gbw2, psrr_seed=seed, psrr_signal_gain=signal)
+
+    return loop.Parameters(clock=clock, gain1=gain1, gain2=gain2, bandwidth1=bandwidth1, bandwidth1_p1=bandwidth1_p1,
+                           bandwidth2=bandwidth2, slew1=slew1, slew2=slew2, swing1=swing1, swing2=swing2,
+                           transfer_time=transfer_time, sample_time=sample_time, noise=noise_rms,
+                           supply_to_x1=supply, supply_to_input=supply / signal)

@@ -1,0 +1,101 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model_blocks  # noqa: E402
+
+HEADER = """* tt
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerMOShv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_typ
+.lib /kit/models/cornerHBT.lib hbt_typ
+.lib /kit/models/cornerDIO.lib dio_tt
+.option seed=1
+.temp 27
+.param vdd=1.2
+"""
+
+
+def sweep(gain=3000.0, swing=0.9, points=101, top=2.0):
+    """A unity DC loop around an OTA whose output saturates smoothly at swing: output and OTA input."""
+    drive = np.linspace(0, top, points)
+    output = swing * np.tanh(drive / swing)
+    # incremental gain gain * (1 - tanh^2), so the input grows as the gain falls
+    error = np.concatenate(([0.0], np.cumsum(np.diff(output) / (gain * (1 - np.tanh(drive[1:] / swing) ** 2)))))
+    return drive, output, error
+
+
+def test_swing_is_where_the_gain_falls_to_a_tenth():
+    drive, output, error = sweep()
+    # 1 - tanh^2 = 0.1 at tanh = 0.949, so 0.854 V for a 0.9 V limit
+    assert model_blocks.swing_of(drive, output, error) == pytest.approx(0.9 * math.sqrt(0.9), abs=0.01)
+    assert model_blocks.swing_of(drive, -output, -error) == pytest.approx(0.9 * math.sqrt(0.9), abs=0.01)
+
+
+def test_swing_scales_with_the_limit():
+    drive, output, error = sweep(swing=0.45, top=1.0)
+    assert model_blocks.swing_of(drive, output, error) == pytest.approx(0.45 * math.sqrt(0.9), abs=0.005)
+
+
+def test_swing_that_never_falls_fails():
+    drive, output, error = sweep(swing=50)
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.swing_of(drive, output, error)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan"])
+def test_garbled_swing_sweep_fails(bad):
+    drive, output, error = sweep()
+    if bad == "short":
+        drive, output, error = drive[:5], output[:5], error[:5]
+    else:
+        output[10] = np.nan
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.swing_of(drive, output, error)
+
+
+def test_steepest_slope_of_a_ramp_then_flat():
+    time = np.linspace(0, 100e-9, 2001)
+    signal = np.clip((time - 20e-9) * 15e6, 0, 0.3)
+    assert model_blocks.steepest(time, signal) == pytest.approx(15e6, rel=0.01)
+    assert model_blocks.steepest(time, -2 * signal) == pytest.approx(30e6, rel=0.01)
+
+
+def test_mismatch_header_takes_the_statistical_sections_and_the_seed():
+    text = model_blocks.mismatch_header(HEADER, 3)
+    assert ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch" in text
+    assert ".lib /kit/models/cornerRES.lib res_typ_mismatch" in text
+    assert ".lib /kit/models/cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=3" in text and ".option seed=1" not in text
+
+
+@pytest.mark.parametrize("cut", ["cornerCAP", ".option seed"])
+def test_header_without_a_section_fails(cut):
+    text = "\n".join(line for line in HEADER.split("\n") if cut not in line)
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.mismatch_header(text, 2)
+
+
+def test_ripple_windows_hold_whole_periods():
+    frequency = 2.56e6 - 2e3
+    for start, stop in model_blocks.ripple_windows(frequency):
+        periods = (stop - start) * frequency
+        assert periods == pytest.approx(round(periods), abs=1e-6) and periods >= 4
+
+
+def test_swing_deck_puts_a_source_in_every_summing_path():
+    text = model_blocks.swing_deck(model_blocks.held_template())
+    for stage in "12":
+        assert f"eswing{stage}p swing{stage}p dsum{stage}p sweep 0 0.5" in text
+        assert f"eswing{stage}n swing{stage}n dsum{stage}n sweep 0 -0.5" in text
+    assert "vsweep sweep 0 dc 0" in text
+
+
+def test_missing_bench_line_fails():
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.slew_deck("* a deck with no references\n")
