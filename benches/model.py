@@ -15,7 +15,10 @@ sys.path.insert(0, ROOT)
 from model import loop, spectrum  # noqa: E402
 
 import held  # noqa: E402
+import loopgain  # noqa: E402
 import model_blocks  # noqa: E402
+import noise  # noqa: E402
+import waves  # noqa: E402
 
 COUNT = 2 ** 16
 # the first clocks leave the states' start behind; a coherent tone is periodic in COUNT, so the record
@@ -73,5 +76,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (model_blocks.BadBlock, held.BadRun, ValueError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+    except (model_blocks.BadBlock, held.BadRun, loopgain.BadLoop, noise.BadNoise, waves.BadWaveform, ValueError, KeyError, OSError,
+            subprocess.TimeoutExpired) as error:
         sys.exit(f"model: {error}")

@@ -28,6 +28,7 @@ SWEEP_STEP = 0.02
 SLEW_STEP_AT = 20e-9
 DIFFERENTIAL = ("dm", [(1.0, "inp"), (-1.0, "inn")])
 MISMATCH_PARTS = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
+HELD_SOURCES = ("vsup", "iref", "vclk", "vq", "vqb")
 
 
 class BadBlock(Exception):
@@ -151,6 +152,25 @@ def swing_deck(template):
     return text + "\nvsweep sweep 0 dc 0\n"
 
 
+def read_sweep(path, names):
+    """Columns by name from a wrdata file of a DC sweep."""
+    if not os.path.isfile(path):
+        raise BadBlock(f"{path}: no such file")
+    with open(path) as stream:
+        header = stream.readline().split()
+        try:
+            rows = np.array([[float(word) for word in line.split()] for line in stream if line.strip()])
+        except ValueError:
+            raise BadBlock(f"{path}: a value is not a number") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header) or missing(names, header):
+        raise BadBlock(f"{path}: not a table of {', '.join(names)}")
+    return {name: rows[:, header.index(name)] for name in names}
+
+
+def missing(names, header):
+    return [name for name in names if name not in header]
+
+
 def swing_of(sweep, output, error):
     """Differential output swing on one side: the last output before the incremental gain d(output) / d(error)
     falls below SWING_GAIN_SHARE of its gain at the first points of the sweep."""
@@ -178,7 +198,7 @@ def swings(folder, header, netlist, template, nodeset, vdd):
     held.ngspice(work, "swing", held_deck("model swing", header, netlist, swing_deck(template), "p2", nodeset, control))
     found = {"1": [], "2": []}
     for name in ("up", "down"):
-        table = waves.read_table(os.path.join(work, f"{name}.txt"), vectors.split())
+        table = read_sweep(os.path.join(work, f"{name}.txt"), vectors.split())
         for stage in found:
             output = table[f"v(x{stage}p)"] - table[f"v(x{stage}n)"]
             error = table[f"v(s{stage}n)"] - table[f"v(s{stage}p)"]
@@ -188,17 +208,29 @@ def swings(folder, header, netlist, template, nodeset, vdd):
 
 def slew_deck(template):
     """The held circuit with the references swapped in a 1 ns ramp, a step of a1 and a2 times 1.2 V at the outputs."""
-    text = replace_once(template, "vrp vrp_src 0 dc {vrefp} ac {acref/2}",
+    # a transient would replay the supply ramp and the clock, so every source keeps its held value
+    lines = template.replace("\n+", " ").split("\n")
+    for index, line in enumerate(lines):
+        if line.split()[:1] and line.split()[0] in HELD_SOURCES:
+            lines[index] = re.sub(r"\s+pwl\(.*$", "", line)
+    text = replace_once("\n".join(lines), "vrp vrp_src 0 dc {vrefp} ac {acref/2}",
                         f"vrp vrp_src 0 dc {{vrefp}} pwl(0 {{vrefp}} {SLEW_STEP_AT} {{vrefp}} {SLEW_STEP_AT + 1e-9} {{vrefn}})")
     return replace_once(text, "vrn vrn_src 0 dc {vrefn} ac {-acref/2}",
                         f"vrn vrn_src 0 dc {{vrefn}} pwl(0 {{vrefn}} {SLEW_STEP_AT} {{vrefn}} {SLEW_STEP_AT + 1e-9} {{vrefp}})")
 
 
 def steepest(time, signal, span=1e-9):
-    """Largest slope of a signal over any span, in V/s."""
+    """Largest slope in V/s, over any span, towards the signal's final value and after its largest excursion the
+    other way. The step reaches the output through the capacitors before the OTA answers it, so the OTA's
+    own slewing is the recovery from that dip."""
     grid = np.arange(time[0], time[-1], span / 10)
     values = np.interp(grid, time, signal)
-    return float(np.max(np.abs(values[10:] - values[:-10])) / span)
+    direction = math.copysign(1.0, values[-1] - values[0])
+    dip = int(np.argmin(direction * values))
+    slopes = direction * (values[dip + 10:] - values[dip:-10]) / span
+    if slopes.size == 0 or np.max(slopes) <= 0:
+        raise BadBlock("the output never rises towards its final value")
+    return float(np.max(slopes))
 
 
 def slews(folder, header, netlist, template, nodeset):
@@ -251,6 +283,10 @@ def supply_coupling(folder, header_text, netlist, clock):
         title, body = stream.read().split("\n", 1)
     body = re.sub(r"(?im)^\.param vdd=.*$", "", body, count=1)
     body = replace_once(body, "fripple=1meg", f"fripple={frequency:.9g}")
+    # the reference tone is cancelled at tvdd by a second source, which needs whole periods between them
+    tref, tvdd = 4.25e-6, 7.25e-6
+    tvdd = tref + math.floor((tvdd - tref) * frequency) / frequency
+    body = replace_once(body, "tref=4.25u tvdd=7.25u", f"tref=4.25u tvdd={tvdd:.12g}")
     reference_window, supply_window = ripple_windows(frequency)
     worst = None
     for seed in MISMATCH_SEEDS:
