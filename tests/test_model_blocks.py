@@ -66,6 +66,14 @@ def test_steepest_slope_of_a_ramp_then_flat():
     assert model_blocks.steepest(time, -2 * signal) == pytest.approx(30e6, rel=0.01)
 
 
+def test_steepest_slope_skips_the_feedthrough_dip():
+    time = np.linspace(0, 200e-9, 4001)
+    dip = -0.2 * np.clip((time - 20e-9) / 1e-9, 0, 1)
+    recovery = np.clip((time - 21e-9) * 15e6, 0, 0.5)
+    assert model_blocks.steepest(time, dip + recovery) == pytest.approx(15e6, rel=0.01)
+    assert model_blocks.steepest(time, -(dip + recovery)) == pytest.approx(15e6, rel=0.01)
+
+
 def test_mismatch_header_takes_the_statistical_sections_and_the_seed():
     text = model_blocks.mismatch_header(HEADER, 3)
     assert ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch" in text
