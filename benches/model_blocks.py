@@ -207,16 +207,18 @@ def swings(folder, header, netlist, template, nodeset, vdd):
 
 
 def slew_deck(template):
-    """The held circuit with the references swapped in a 1 ns ramp, a step of a1 and a2 times 1.2 V at the outputs."""
+    """The held circuit with the decision v turned over in 1 ns, which moves each bottom plate of the DAC
+    between the references through the switches meant for them, a step of a1 and a2 times 1.2 V at the outputs."""
     # a transient would replay the supply ramp and the clock, so every source keeps its held value
     lines = template.replace("\n+", " ").split("\n")
     for index, line in enumerate(lines):
         if line.split()[:1] and line.split()[0] in HELD_SOURCES:
             lines[index] = re.sub(r"\s+pwl\(.*$", "", line)
-    text = replace_once("\n".join(lines), "vrp vrp_src 0 dc {vrefp} ac {acref/2}",
-                        f"vrp vrp_src 0 dc {{vrefp}} pwl(0 {{vrefp}} {SLEW_STEP_AT} {{vrefp}} {SLEW_STEP_AT + 1e-9} {{vrefn}})")
-    return replace_once(text, "vrn vrn_src 0 dc {vrefn} ac {-acref/2}",
-                        f"vrn vrn_src 0 dc {{vrefn}} pwl(0 {{vrefn}} {SLEW_STEP_AT} {{vrefn}} {SLEW_STEP_AT + 1e-9} {{vrefp}})")
+    turn = f"{SLEW_STEP_AT:.6g} {{A}} {SLEW_STEP_AT + 1e-9:.6g} {{B}}"
+    text = replace_once("\n".join(lines), "vq q_src 0 dc {qhold*vdd}",
+                        "vq q_src 0 dc {vdd} pwl(0 {vdd} " + turn.format(A="{vdd}", B="0") + ")")
+    return replace_once(text, "vqb qb_src 0 dc {(1 - qhold)*vdd}",
+                        "vqb qb_src 0 dc 0 pwl(0 0 " + turn.format(A="0", B="{vdd}") + ")")
 
 
 def steepest(time, signal, span=1e-9):
@@ -234,7 +236,7 @@ def steepest(time, signal, span=1e-9):
 
 
 def slews(folder, header, netlist, template, nodeset):
-    """Largest slope of each differential output after the reference step, in V/s."""
+    """Largest slope of each differential output after the decision step, in V/s."""
     work = os.path.join(folder, "slew")
     os.makedirs(work, exist_ok=True)
     vectors = "v(x1p) v(x1n) v(x2p) v(x2n)"
@@ -248,7 +250,7 @@ def slews(folder, header, netlist, template, nodeset):
         output = table[f"v(x{stage}p)"] - table[f"v(x{stage}n)"]
         before = output[time < SLEW_STEP_AT].mean()
         if abs(output[-1] - before) < 0.1:
-            raise BadBlock(f"OTA{stage} output moved {output[-1] - before:.3f} V after the reference step")
+            raise BadBlock(f"OTA{stage} output moved {output[-1] - before:.3f} V after the decision step")
         found.append(steepest(time, output))
     return tuple(found)
 
