@@ -530,3 +530,19 @@ it is written, so a word covers the bits up to two clocks before its valid and t
 window. Shown by a scratch Icarus run of the committed RTL on an all-ones stream after reset (words 333375,
 1731010, 2097151, then 2097152). The sinc3 bench (``signoff sim signoff/modulator.toml sinc3``) reads 0
 failures with the fix.
+
+Model supply coupling read from the reference tone
+--------------------------------------------------
+The psrr deck switches its reference tone off at tvdd with a second source in antiphase, which cancels it
+only when whole periods lie between tref and tvdd. That holds at 1 MHz. The model bench runs the same deck
+at fs - 2 kHz (2.558 MHz), where the tone carried on into the supply window, and its first run at tt read an
+Hvdd of 0.213 against an Hsig of 0.249 (1.3 dB of rejection). The bench now moves tvdd to the last whole
+period before 7.25 us, and the worst of its three mismatch samples reads 52.0 dB at tt.
+
+Model slew step through the wrong reference switch
+--------------------------------------------------
+The first slew run of the model bench swapped vrefp and vrefn at their sources with the integrators held in
+p2. The p-side plate then took 0.3 V through the PMOS that is sized to pass 0.9 V only, and OTA1's output crept
+from 0.200 V at 40 ns to 0.250 V at 300 ns towards a 0.300 V step. The run now turns the decision v over, so
+each plate moves between the references through the switches meant for them, and OTA1's output stays at
+0.2998 V from 100 ns on (tt).
