@@ -43,7 +43,7 @@ def ripple_run(parameters, seed):
 
 def figures(parameters):
     p = parameters
-    return [("ota1_gain_db", 20 * math.log10(p.gain1)), ("ota2_gain_db", 20 * math.log10(p.gain2)),
+    return [("a1", p.a1), ("c2", p.c2), ("a2", p.a2), ("ota1_gain_db", 20 * math.log10(p.gain1)), ("ota2_gain_db", 20 * math.log10(p.gain2)),
             ("ota1_beta_gbw_mhz", p.bandwidth1 / 1e6), ("ota1_p1_beta_gbw_mhz", p.bandwidth1_p1 / 1e6),
             ("ota2_beta_gbw_mhz", p.bandwidth2 / 1e6), ("ota1_slew_v_per_us", p.slew1 / 1e6),
             ("ota2_slew_v_per_us", p.slew2 / 1e6), ("ota1_swing_v", p.swing1), ("ota2_swing_v", p.swing2),

@@ -52,6 +52,49 @@ def held_deck(title, header, netlist, template, phase, nodeset, control):
                       ".endc", ".end", ""])
 
 
+# loop coefficients
+
+CAPACITORS = {"sc1": {"sampling": ("topp", "bottomp"), "integrating": ("sump", "outp")},
+              "sc2": {"sampling": ("topp", "bottomxp"), "dac": ("topp", "bottomdp"), "integrating": ("sump", "outp")}}
+SIZE = re.compile(r"(?i)\b([wl])\s*=\s*([0-9.eE+-]+)(u?)")
+
+
+def capacitor_areas(netlist_text, cell):
+    """Total cap_cmim area in um2 between each pair of nodes of a cell, on its p side."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends", netlist_text)
+    if not found:
+        raise BadBlock(f"the netlist has no subcircuit {cell}")
+    areas = {}
+    for line in found[0].split("\n"):
+        words = line.split()
+        if len(words) < 4 or "cap_cmim" not in (word.lower() for word in words):
+            continue
+        sizes = {}
+        for name, value, micro in SIZE.findall(line):
+            sizes[name.lower()] = float(value) * (1.0 if micro else 1e6)
+        if set(sizes) != {"w", "l"}:
+            raise BadBlock(f"{cell}: no w and l in '{line.strip()}'")
+        pair = tuple(words[1:3])
+        areas[pair] = areas.get(pair, 0.0) + sizes["w"] * sizes["l"]
+    return areas
+
+
+def coefficients(netlist_text):
+    """(a1, c2, a2) from the capacitor arrays of sc1 and sc2, whose units are alike within each cell."""
+    found = {}
+    for cell, roles in CAPACITORS.items():
+        areas = capacitor_areas(netlist_text, cell)
+        for role, pair in roles.items():
+            area = areas.get(pair, 0.0) + areas.get(pair[::-1], 0.0)
+            if area <= 0:
+                raise BadBlock(f"{cell}: no capacitor between {pair[0]} and {pair[1]}")
+            found[(cell, role)] = area
+    # rounded, so that the arrays as drawn give exactly the loop's fractions
+    return (round(found[("sc1", "sampling")] / found[("sc1", "integrating")], 9),
+            round(found[("sc2", "sampling")] / found[("sc2", "integrating")], 9),
+            round(found[("sc2", "dac")] / found[("sc2", "integrating")], 9))
+
+
 # settled state of each held phase
 
 def settle(folder, header, netlist, template, header_text, phase, period):
@@ -329,6 +372,7 @@ def measure(folder, notes=None):
     clock = float(found[1])
     period = 1 / clock
     template = held_template()
+    a1, c2, a2 = coefficients(netlist_text)
 
     nodesets = {}
     for phase in ("p1", "p2"):
@@ -347,7 +391,7 @@ def measure(folder, notes=None):
     if notes is not None:
         notes.update(ota1_gbw_hz=gbw1, ota2_gbw_hz=gbw2, psrr_seed=seed, psrr_signal_gain=signal)
 
-    return loop.Parameters(clock=clock, gain1=gain1, gain2=gain2, bandwidth1=bandwidth1, bandwidth1_p1=bandwidth1_p1,
+    return loop.Parameters(clock=clock, a1=a1, c2=c2, a2=a2, gain1=gain1, gain2=gain2, bandwidth1=bandwidth1, bandwidth1_p1=bandwidth1_p1,
                            bandwidth2=bandwidth2, slew1=slew1, slew2=slew2, swing1=swing1, swing2=swing2,
                            transfer_time=transfer_time, sample_time=sample_time, noise=noise_rms,
                            supply_to_x1=supply, supply_to_input=supply / signal)

@@ -107,3 +107,30 @@ def test_swing_deck_puts_a_source_in_every_summing_path():
 def test_missing_bench_line_fails():
     with pytest.raises(model_blocks.BadBlock):
         model_blocks.slew_deck("* a deck with no references\n")
+
+
+def cells_text():
+    root = os.path.join(os.path.dirname(__file__), "..", "cells")
+    return "".join(open(os.path.join(root, name)).read() for name in ("sc1.spice", "sc2.spice"))
+
+
+def test_coefficients_from_the_capacitor_arrays():
+    assert model_blocks.coefficients(cells_text()) == pytest.approx((0.25, 0.5, 0.25))
+
+
+def test_coefficients_follow_a_missing_unit():
+    # six of the eight sampling units on the p side of sc1, and one of the four integrating units of sc2 gone
+    text = cells_text()
+    for name in ("xcsp7 ", "xcsp8 ", "xcip4 sump outp cap_cmim w=12.91u"):
+        text = "\n".join(line for line in text.split("\n") if not line.startswith(name))
+    assert model_blocks.coefficients(text) == pytest.approx((6 / 32, 2 / 3, 1 / 3))
+
+
+def test_coefficients_without_a_cell_or_a_size_fail():
+    text = cells_text()
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.coefficients(text.replace(".subckt sc2", ".subckt other"))
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.coefficients(text.replace("xcsp1 topp bottomp cap_cmim w=18.26u l=18.26u", "xcsp1 topp bottomp cap_cmim l=18.26u"))
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.coefficients("\n".join(line for line in text.split("\n") if not line.startswith("xcsd")))
