@@ -98,9 +98,10 @@ points of the same schematics.
      - The model's supply spur, taken from matched halves, has no mismatch in it and would pass a sample
        that misses the PSRR row by 10 dB.
      - serious
-     - Not built yet: the model will take Hvdd from the worst sample of a fixed-seed mismatch run at the
-       ripple frequency; the rule is on the pending list.
-     - supply_spur (stretch, pending with the model)
+     - The model bench runs the psrr circuit at the ripple frequency (fs - 2 kHz) with three fixed-seed
+       mismatch samples and keeps the one with the largest Hvdd/Hsig. The spur reads -81.5 dBFS at tt and
+       -72.4 dBFS at ss_cold, where the worst sample rejects the rail by 42.8 dB (``doc/model.rst``).
+     - supply_spur (stretch), missed at ss_cold
    * - R11
      - Common-mode margins with no room for layout: OTA2's local loop read 44.87 deg in p1 at ff_cold and
        OTA1's 46.75 deg, with no wire load on any node inside the OTAs, and each capacitor tried on one
@@ -156,8 +157,11 @@ points of the same schematics.
    * - R17
      - The model's slew rate and output swing are printed by no bench.
      - moderate
-     - Not built yet: the model bench will measure them itself at its corner.
-     - sndr (pending with the model)
+     - The model bench measures both at its corner, held in p2: the swing by a DC sweep (where the incremental
+       gain falls to a tenth) and the slew rate as the steepest recovery after the decision turns over. The
+       smallest are 0.699 V of differential swing and 41.2 V/us (OTA1, ss_hot). x1 peaks at 0.410 V at
+       -6 dBFS, so no state is clipped (``doc/model.rst``).
+     - model (ota1_swing_v, ota1_slew_v_per_us and the other parameters it prints), sndr
    * - S4
      - The phase margin was read at the first unity crossing of the return ratio only. OTA1's return ratio
        stayed within about 1 dB of one from 40 to 200 MHz and crossed one again near 200 MHz, where the margin

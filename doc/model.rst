@@ -97,8 +97,91 @@ full-scale sine.
 Results
 -------
 
-The figures are from ``signoff sim signoff/modulator.toml model --corner CORNER -j 1``, one run at each corner
-listed. The corners not listed were not run.
+The figures are from single runs of ``signoff sim signoff/modulator.toml model --corner CORNER -j 1``, with
+OTA1 extracted and the other blocks as schematics. The tt, ss_hot and ff_cold runs are of commit 5c9a9f4, and
+the ss_cold run of commit 12ef471, which only adds the reading of the coefficients (a1, c2 and a2 read 1/4,
+1/2 and 1/4). Each run takes 3.6 to 3.9 minutes of CPU, almost all of it in the two settling transients and
+the three psrr samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - OTA1, OTA2 DC gain (dB)
+     - 71.2, 70.4
+     - 68.5, 66.9
+     - 66.3, 65.8
+     - 75.2, 73.8
+   * - beta GBW, OTA1 in p2 and p1, OTA2 (MHz)
+     - 22.1, 31.0, 10.6
+     - 25.0, 34.1, 12.0
+     - 16.1, 21.7, 8.0
+     - 32.3, 48.6, 14.7
+   * - slew rate, OTA1, OTA2 (V/us)
+     - 53.0, 103
+     - 50.3, 67.4
+     - 41.2, 65.5
+     - 93.6, 126
+   * - differential swing, OTA1, OTA2 (V)
+     - 0.899, 0.919
+     - 0.739, 0.739
+     - 0.699, 0.699
+     - 0.980, 1.020
+   * - Tt, Ts (ns)
+     - 183.4, 183.5
+     - 183.0, 182.9
+     - 177.7, 177.6
+     - 187.2, 187.3
+   * - noise a sample (uV rms)
+     - 110.2
+     - 89.6
+     - 117.5
+     - 100.2
+   * - Hsig/Hvdd at 2.558 MHz, worst sample (dB)
+     - 52.0 (seed 3)
+     - 42.8 (seed 3)
+     - 52.3 (seed 1)
+     - 54.5 (seed 3)
+   * - x1, x2 peak at -6 dBFS (V)
+     - 0.410, 0.314
+     - 0.404, 0.302
+     - 0.406, 0.306
+     - 0.406, 0.308
+   * - sndr_db (row: at least 80)
+     - 82.58
+     - 83.43
+     - 83.31
+     - 83.58
+   * - spur_dbfs (stretch row: at most -80)
+     - -81.5
+     - -72.4
+     - -81.8
+     - -84.1
+
+The sndr row is met at every corner. The stretch row supply_spur is missed at ss_cold, where the worst of the
+three mismatch samples rejects the rail by 42.8 dB at 2.558 MHz. Each SNDR is from one record with one noise
+seed, and records with other seeds differ by a few tenths of a dB. The peaks of x1 and x2 are about half of
+the smallest swing, so no state is clipped at -6 dBFS.
+
+Planted fault
+-------------
+
+``tests/faults/sampling_capacitor_unit.patch`` draws the sampling capacitors of sc1 with the 0.25 pF unit of
+sc2, so that Cs1 is 2 pF a side and a1 reads 0.125 while a2 stays 1/4. The loop then no longer has the NTF
+(1 - z^-1)^2. One run of the model bench at tt on a patched copy of commit 12ef471 read 77.76 dB, against
+the 80 dB of the sndr row (noise a sample 148.3 uV, x1 peak 0.242 V). The other corners were not run with
+the fault.
+
+A starved OTA1 was tried first, in scratch runs of the bench's block simulations at tt. The model's SNDR falls
+below the row only when OTA1's slew rate is below about 2 V/us, and OTA1 stops working well before that: with
+its tail a quarter as wide or the bias cell's reference device ten times as wide, OTA1's DC gain read below
+unity, because its first-stage loads keep their current. With its second stage starved (the sink that biases
+its replica ten times narrower) it still slewed at 30.5 V/us.
 
 Estimates
 ---------
