@@ -47,13 +47,13 @@ points of the same schematics.
      - With a1 = a2 = 1/2, x1 swings beyond the OTA range.
      - serious
      - a1 = 1/4 (Cs1 = 2 pF, Ci1 = 8 pF), integrator 2 with Cs2x = 0.5 pF, Cs2d = 0.25 pF and Ci2 = 1 pF.
-     - tracking_tt at +-0.75; the model's swing histogram is not built yet
+     - tracking_tt at +-0.75; the model prints the peaks of x1 and x2 at -6 dBFS (0.410 V and 0.314 V at tt)
    * - R5
      - A PMOS input pair of 40 um2 makes OTA1 flicker noise three times its budget.
      - serious
      - NMOS input pair of 100 um2 a device (25/4 um). The load-to-input gm ratio is 0.53 at tt against 0.5
        in the plan; not changed, as the in-band noise term reads 8.0 uV at tt.
-     - noise (stretch); sndr is not built yet
+     - noise (stretch), sndr
    * - R6
      - Settling misses 100 ns at ss_hot with the plan's first budget.
      - serious
@@ -75,7 +75,7 @@ points of the same schematics.
      - Quantisation noise low in the budget.
      - moderate
      - Cs1 = 2 pF, as built in sc1.
-     - sndr (pending)
+     - sndr
    * - R10
      - The sinc3 output wraps at positive full scale.
      - moderate
@@ -130,7 +130,7 @@ points of the same schematics.
        in p2, because Cc holds their sources at high frequency. OTA1 and the integrator 1 capacitors were
        doubled, Cc raised to 3.7 pF and the pair widened. The estimate is 10.35 uV worst (ss_hot, OTA1
        extracted, ``make check``). ``doc/noise.rst`` gives the split.
-     - noise (stretch row), sndr (pending with the model)
+     - noise (stretch row), sndr
    * - R14
      - CI at twice its aim: one 320-cycle run of mod_dc took about 21 minutes and CI about 55 minutes on
        8 cores.
