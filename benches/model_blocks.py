@@ -218,7 +218,7 @@ def swing_of(sweep, output, error):
     """Differential output swing on one side: the last output before the incremental gain d(output) / d(error)
     falls below SWING_GAIN_SHARE of its gain at the first points of the sweep."""
     output, error = np.abs(output), np.abs(error)
-    if len(output) < 20 or not np.all(np.isfinite(output)) or not np.all(np.isfinite(error)):
+    if len(output) < 20 or not len(sweep) == len(output) == len(error) or not np.all(np.isfinite(output + error)):
         raise BadBlock("the swing sweep has too few or bad points")
     gain = np.diff(output) / np.maximum(np.abs(np.diff(error)), 1e-15)
     small = np.median(gain[:5])

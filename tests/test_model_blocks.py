@@ -134,3 +134,47 @@ def test_coefficients_without_a_cell_or_a_size_fail():
         model_blocks.coefficients(text.replace("xcsp1 topp bottomp cap_cmim w=18.26u l=18.26u", "xcsp1 topp bottomp cap_cmim l=18.26u"))
     with pytest.raises(model_blocks.BadBlock):
         model_blocks.coefficients("\n".join(line for line in text.split("\n") if not line.startswith("xcsd")))
+
+
+def phase_lines(path, gap=4e-9, late=3e-9, delay=1e-9, vdd=1.2, period=1 / 2.56e6):
+    """The settled cycles before stop with 1 ns edges. Each phase ends delay after the clock edge that closes
+    it, the other opens gap after that edge, and each delayed phase follows its phase by late."""
+    stop = 1.5e-6 + 16 * period
+    time = np.arange(stop - 2.1 * period, stop, 0.05e-9)
+
+    def active(start, end):
+        return np.clip(np.minimum(time - start, end - time) / 1e-9, 0, 1) * vdd
+
+    p1, p1d, p2, p2d = (np.zeros_like(time) for _ in range(4))
+    for cycle in range(-3, 1):
+        fall = stop + cycle * period
+        rise = fall + period / 2
+        p2 += active(fall + gap, rise + delay)
+        p2d += active(fall + gap + late, rise + delay + late)
+        p1 += active(rise + gap, fall + period + delay)
+        p1d += active(rise + gap + late, fall + period + delay + late)
+    names = ["time", "p1b", "p1d", "p2b", "p2d"]
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in zip(time, vdd - p1, p1d, vdd - p2, p2d):
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return period
+
+
+def test_phase_times_run_from_the_delayed_phase_to_the_end_of_the_phase(tmp_path):
+    period = phase_lines(tmp_path / "settled.txt")
+    transfer, sample = model_blocks.phase_times(str(tmp_path), 1.2, period, ".param fclk=2560000.0\n")
+    # 10 % into the delayed phase's rising edge until 10 % before the end of the phase's falling edge
+    expected = period / 2 + 1e-9 - 4e-9 - 3e-9 - 0.2e-9
+    assert transfer == pytest.approx(expected, abs=0.05e-9)
+    assert sample == pytest.approx(expected, abs=0.05e-9)
+    longer = phase_lines(tmp_path / "settled.txt", late=6e-9)
+    assert model_blocks.phase_times(str(tmp_path), 1.2, longer, ".param fclk=2560000.0\n")[0] == pytest.approx(
+        expected - 3e-9, abs=0.05e-9)
+
+
+def test_phase_times_of_a_stopped_clock_fail(tmp_path):
+    path = tmp_path / "settled.txt"
+    path.write_text("time p1b p1d p2b p2d\n0 1.2 0 1.2 0\n1e-6 1.2 0 1.2 0\n")
+    with pytest.raises(Exception):
+        model_blocks.phase_times(str(tmp_path), 1.2, 1 / 2.56e6, ".param fclk=2560000.0\n")
