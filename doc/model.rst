@@ -31,7 +31,7 @@ The rail ripple r(t) enters twice, sampled at the end of each phase. Held in p2,
 times the ripple, and integrator 2 samples that in p1. The charge that it leaves on Ci1 in p2 is counted as an
 input error of Hvdd/Hsig times the ripple, where Hsig is the gain from the references to x1 in the same held
 circuit. This is the input-referred ripple that the specification's PSRR row describes. It assumes that the
-ripple reaches the integrator as the references do, and is about five times larger than OTA1's own
+ripple reaches the integrator as the references do, and is several times larger than OTA1's own
 input-referred share (beta Hvdd) would give.
 
 With every parameter at its default (``Parameters()``), the model is the ideal loop of ``model/modulator.py``.

@@ -75,7 +75,9 @@ The rows and their limits are the specification's. "E" marks a figure with OTA1 
 | bias supply current with the bench current, tt | at most 50 uA | 24.58 uA | tt | met |
 | cascode headroom (Vds - Vdsat) of the bias cell and both OTAs, held in p1 | at least 0 mV | 5.39 mV | ss_hot, bias reference cascode | met, E |
 | vcmi, held in p1 (stretch) | 0.68 to 0.72 V | 0.69986 V | tt | met (stretch), E |
-| SNDR, model agreement, supply spur, sinc3, flow | | | | not built, open |
+| SNDR at -6 dBFS and 1 kHz, model | at least 80 dB | 82.58 dB | tt | met, E, single runs of the model bench at every corner |
+| supply spur from 20 mV at fs - 2 kHz, model (stretch) | at most -80 dBFS | -72.35 dBFS | ss_cold | missed (stretch), E, single runs |
+| model agreement, sinc3, flow | | | | not built, open |
 
 OTA1 alone (`signoff run signoff/ota1.toml`): DRC has no violation, LVS matches (64 devices, 15 ports), and the
 ota1_alone row (DC gain of the extracted OTA1 in its open-loop deck, at least 60 dB) reads 66.26 dB worst (ss_hot). The
@@ -109,7 +111,8 @@ is expected to take about 105 to 115 minutes. This is more than the 30 minutes t
 at; `doc/simulation_cost.rst` records the settings tried. The sign-off also plants one circuit fault,
 `tests/faults/input_pair_minimum_length.patch` (OTA1's input pair at the kit's minimum length, drawn and
 netlisted), in a copy of the project, and the ota1_gain row must fail
-with it.
+with it. A second circuit fault, `tests/faults/sampling_capacitor_unit.patch` (sc1's sampling capacitors at
+sc2's smaller unit), must fail the model's sndr row. `doc/model.rst` describes the model and its figures.
 
 `make layout` writes `build/layout/ota1.gds` and measures it. `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges (`crossings/crossings.toml`), outside the sign-off.
@@ -123,7 +126,7 @@ bench at the crossings of the specification's ranges (`crossings/crossings.toml`
 | `layout/` | the OTA1 layout script, its plot, the rule measurement, and the merge of the extracted netlist's parallel fingers (`reduce.py`, `magic.toml`) |
 | `rtl/` | the sinc3 decimator |
 | `tb/` | the decimator's self-checking testbench and its Icarus reset test, with the command that runs them |
-| `model/` | the Python model: so far the ideal loop and the model's own sinc3 |
+| `model/` | the Python model: the ideal loop, the loop with the circuit's limits (`loop.py`), its spectrum and SNDR, and the model's own sinc3 |
 | `crossings/` | the corners at the crossings of the ranges, for `make crossings` |
 | `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`), and `gate_loads.py`, which writes the gate loads of the clock generator and comparator benches from the cells |
 | `signoff/` | the configuration, the locked limits and the list of open items |
