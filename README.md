@@ -128,7 +128,7 @@ bench at the crossings of the specification's ranges (`crossings/crossings.toml`
 | `tb/` | the decimator's self-checking testbench and its Icarus reset test, with the command that runs them |
 | `model/` | the Python model: the ideal loop, the loop with the circuit's limits (`loop.py`), its spectrum and SNDR, and the model's own sinc3 |
 | `crossings/` | the corners at the crossings of the ranges, for `make crossings` |
-| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`), and `gate_loads.py`, which writes the gate loads of the clock generator and comparator benches from the cells |
+| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`, and `model_blocks.py` with the model's command bench `model.py`), and `gate_loads.py`, which writes the gate loads of the clock generator and comparator benches from the cells |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
 | `doc/` | the design review table, the notes on design failures, the layout, the noise estimate, the crossings, the decimator and the simulation cost of mod_dc |
