@@ -100,8 +100,8 @@ Results
 The figures are from single runs of ``signoff sim signoff/modulator.toml model --corner CORNER -j 1``, with
 OTA1 extracted and the other blocks as schematics. The tt, ss_hot and ff_cold runs are of commit 5c9a9f4, and
 the ss_cold run of commit 12ef471, which only adds the reading of the coefficients (a1, c2 and a2 read 1/4,
-1/2 and 1/4). Each run takes 3.6 to 3.9 minutes of CPU, almost all of it in the two settling transients and
-the three psrr samples.
+1/2 and 1/4). A rerun at tt on commit b79ccff gave the same figures. Each run takes 3.6 to 3.9 minutes of
+CPU, almost all of it in the two settling transients and the three psrr samples.
 
 .. list-table::
    :header-rows: 1
