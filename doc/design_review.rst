@@ -47,13 +47,13 @@ points of the same schematics.
      - With a1 = a2 = 1/2, x1 swings beyond the OTA range.
      - serious
      - a1 = 1/4 (Cs1 = 2 pF, Ci1 = 8 pF), integrator 2 with Cs2x = 0.5 pF, Cs2d = 0.25 pF and Ci2 = 1 pF.
-     - tracking_tt at +-0.75; the model's swing histogram is not built yet
+     - tracking_tt at +-0.75; the model prints the peaks of x1 and x2 at -6 dBFS (0.410 V and 0.314 V at tt)
    * - R5
      - A PMOS input pair of 40 um2 makes OTA1 flicker noise three times its budget.
      - serious
      - NMOS input pair of 100 um2 a device (25/4 um). The load-to-input gm ratio is 0.53 at tt against 0.5
        in the plan; not changed, as the in-band noise term reads 8.0 uV at tt.
-     - noise (stretch); sndr is not built yet
+     - noise (stretch), sndr
    * - R6
      - Settling misses 100 ns at ss_hot with the plan's first budget.
      - serious
@@ -76,7 +76,7 @@ points of the same schematics.
      - Quantisation noise low in the budget.
      - moderate
      - Cs1 = 2 pF, as built in sc1.
-     - sndr (pending)
+     - sndr
    * - R10
      - The sinc3 output wraps at positive full scale.
      - moderate
@@ -99,9 +99,10 @@ points of the same schematics.
      - The model's supply spur, taken from matched halves, has no mismatch in it and would pass a sample
        that misses the PSRR row by 10 dB.
      - serious
-     - Not built yet: the model will take Hvdd from the worst sample of a fixed-seed mismatch run at the
-       ripple frequency; the rule is on the pending list.
-     - supply_spur (stretch, pending with the model)
+     - The model bench runs the psrr circuit at the ripple frequency (fs - 2 kHz) with three fixed-seed
+       mismatch samples and keeps the one with the largest Hvdd/Hsig. The spur reads -81.5 dBFS at tt and
+       -72.4 dBFS at ss_cold, where the worst sample rejects the rail by 42.8 dB (``doc/model.rst``).
+     - supply_spur (stretch), missed at ss_cold
    * - R11
      - Common-mode margins with no room for layout: OTA2's local loop read 44.87 deg in p1 at ff_cold and
        OTA1's 46.75 deg, with no wire load on any node inside the OTAs, and each capacitor tried on one
@@ -130,7 +131,7 @@ points of the same schematics.
        in p2, because Cc holds their sources at high frequency. OTA1 and the integrator 1 capacitors were
        doubled, Cc raised to 3.7 pF and the pair widened. The estimate is 10.35 uV worst (ss_hot, OTA1
        extracted, ``make check``). ``doc/noise.rst`` gives the split.
-     - noise (stretch row), sndr (pending with the model)
+     - noise (stretch row), sndr
    * - R14
      - CI at twice its aim: one 320-cycle run of mod_dc took about 21 minutes and CI about 55 minutes on
        8 cores.
@@ -157,8 +158,11 @@ points of the same schematics.
    * - R17
      - The model's slew rate and output swing are printed by no bench.
      - moderate
-     - Not built yet: the model bench will measure them itself at its corner.
-     - sndr (pending with the model)
+     - The model bench measures both at its corner, held in p2: the swing by a DC sweep (where the incremental
+       gain falls to a tenth) and the slew rate as the steepest recovery after the decision turns over. The
+       smallest are 0.699 V of differential swing and 41.2 V/us (OTA1, ss_hot). x1 peaks at 0.410 V at
+       -6 dBFS, so no state is clipped (``doc/model.rst``).
+     - model (ota1_swing_v, ota1_slew_v_per_us and the other parameters it prints), sndr
    * - S4
      - The phase margin was read at the first unity crossing of the return ratio only. OTA1's return ratio
        stayed within about 1 dB of one from 40 to 200 MHz and crossed one again near 200 MHz, where the margin

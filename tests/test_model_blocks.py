@@ -1,0 +1,180 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model_blocks  # noqa: E402
+
+HEADER = """* tt
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerMOShv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_typ
+.lib /kit/models/cornerHBT.lib hbt_typ
+.lib /kit/models/cornerDIO.lib dio_tt
+.option seed=1
+.temp 27
+.param vdd=1.2
+"""
+
+
+def sweep(gain=3000.0, swing=0.9, points=101, top=2.0):
+    """A unity DC loop around an OTA whose output saturates smoothly at swing: output and OTA input."""
+    drive = np.linspace(0, top, points)
+    output = swing * np.tanh(drive / swing)
+    # incremental gain gain * (1 - tanh^2), so the input grows as the gain falls
+    error = np.concatenate(([0.0], np.cumsum(np.diff(output) / (gain * (1 - np.tanh(drive[1:] / swing) ** 2)))))
+    return drive, output, error
+
+
+def test_swing_is_where_the_gain_falls_to_a_tenth():
+    drive, output, error = sweep()
+    # 1 - tanh^2 = 0.1 at tanh = 0.949, so 0.854 V for a 0.9 V limit
+    assert model_blocks.swing_of(drive, output, error) == pytest.approx(0.9 * math.sqrt(0.9), abs=0.01)
+    assert model_blocks.swing_of(drive, -output, -error) == pytest.approx(0.9 * math.sqrt(0.9), abs=0.01)
+
+
+def test_swing_scales_with_the_limit():
+    drive, output, error = sweep(swing=0.45, top=1.0)
+    assert model_blocks.swing_of(drive, output, error) == pytest.approx(0.45 * math.sqrt(0.9), abs=0.005)
+
+
+def test_swing_that_never_falls_fails():
+    drive, output, error = sweep(swing=50)
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.swing_of(drive, output, error)
+
+
+@pytest.mark.parametrize("bad", ["short", "nan"])
+def test_garbled_swing_sweep_fails(bad):
+    drive, output, error = sweep()
+    if bad == "short":
+        drive, output, error = drive[:5], output[:5], error[:5]
+    else:
+        output[10] = np.nan
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.swing_of(drive, output, error)
+
+
+def test_steepest_slope_of_a_ramp_then_flat():
+    time = np.linspace(0, 100e-9, 2001)
+    signal = np.clip((time - 20e-9) * 15e6, 0, 0.3)
+    assert model_blocks.steepest(time, signal) == pytest.approx(15e6, rel=0.01)
+    assert model_blocks.steepest(time, -2 * signal) == pytest.approx(30e6, rel=0.01)
+
+
+def test_steepest_slope_skips_the_feedthrough_dip():
+    time = np.linspace(0, 200e-9, 4001)
+    dip = -0.2 * np.clip((time - 20e-9) / 1e-9, 0, 1)
+    recovery = np.clip((time - 21e-9) * 15e6, 0, 0.5)
+    assert model_blocks.steepest(time, dip + recovery) == pytest.approx(15e6, rel=0.01)
+    assert model_blocks.steepest(time, -(dip + recovery)) == pytest.approx(15e6, rel=0.01)
+
+
+def test_mismatch_header_takes_the_statistical_sections_and_the_seed():
+    text = model_blocks.mismatch_header(HEADER, 3)
+    assert ".lib /kit/models/cornerMOSlv.lib mos_tt_mismatch" in text
+    assert ".lib /kit/models/cornerRES.lib res_typ_mismatch" in text
+    assert ".lib /kit/models/cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=3" in text and ".option seed=1" not in text
+
+
+@pytest.mark.parametrize("cut", ["cornerCAP", ".option seed"])
+def test_header_without_a_section_fails(cut):
+    text = "\n".join(line for line in HEADER.split("\n") if cut not in line)
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.mismatch_header(text, 2)
+
+
+def test_ripple_windows_hold_whole_periods():
+    frequency = 2.56e6 - 2e3
+    for start, stop in model_blocks.ripple_windows(frequency):
+        periods = (stop - start) * frequency
+        assert periods == pytest.approx(round(periods), abs=1e-6) and periods >= 4
+
+
+def test_swing_deck_puts_a_source_in_every_summing_path():
+    text = model_blocks.swing_deck(model_blocks.held_template())
+    for stage in "12":
+        assert f"eswing{stage}p swing{stage}p dsum{stage}p sweep 0 0.5" in text
+        assert f"eswing{stage}n swing{stage}n dsum{stage}n sweep 0 -0.5" in text
+    assert "vsweep sweep 0 dc 0" in text
+
+
+def test_missing_bench_line_fails():
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.slew_deck("* a deck with no references\n")
+
+
+def cells_text():
+    root = os.path.join(os.path.dirname(__file__), "..", "cells")
+    return "".join(open(os.path.join(root, name)).read() for name in ("sc1.spice", "sc2.spice"))
+
+
+def test_coefficients_from_the_capacitor_arrays():
+    assert model_blocks.coefficients(cells_text()) == pytest.approx((0.25, 0.5, 0.25))
+
+
+def test_coefficients_follow_a_missing_unit():
+    # six of the eight sampling units on the p side of sc1, and one of the four integrating units of sc2 gone
+    text = cells_text()
+    for name in ("xcsp7 ", "xcsp8 ", "xcip4 sump outp cap_cmim w=12.91u"):
+        text = "\n".join(line for line in text.split("\n") if not line.startswith(name))
+    assert model_blocks.coefficients(text) == pytest.approx((6 / 32, 2 / 3, 1 / 3))
+
+
+def test_coefficients_without_a_cell_or_a_size_fail():
+    text = cells_text()
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.coefficients(text.replace(".subckt sc2", ".subckt other"))
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.coefficients(text.replace("xcsp1 topp bottomp cap_cmim w=18.26u l=18.26u", "xcsp1 topp bottomp cap_cmim l=18.26u"))
+    with pytest.raises(model_blocks.BadBlock):
+        model_blocks.coefficients("\n".join(line for line in text.split("\n") if not line.startswith("xcsd")))
+
+
+def phase_lines(path, gap=4e-9, late=3e-9, delay=1e-9, vdd=1.2, period=1 / 2.56e6):
+    """The settled cycles before stop with 1 ns edges. Each phase ends delay after the clock edge that closes
+    it, the other opens gap after that edge, and each delayed phase follows its phase by late."""
+    stop = 1.5e-6 + 16 * period
+    time = np.arange(stop - 2.1 * period, stop, 0.05e-9)
+
+    def active(start, end):
+        return np.clip(np.minimum(time - start, end - time) / 1e-9, 0, 1) * vdd
+
+    p1, p1d, p2, p2d = (np.zeros_like(time) for _ in range(4))
+    for cycle in range(-3, 1):
+        fall = stop + cycle * period
+        rise = fall + period / 2
+        p2 += active(fall + gap, rise + delay)
+        p2d += active(fall + gap + late, rise + delay + late)
+        p1 += active(rise + gap, fall + period + delay)
+        p1d += active(rise + gap + late, fall + period + delay + late)
+    names = ["time", "p1b", "p1d", "p2b", "p2d"]
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in zip(time, vdd - p1, p1d, vdd - p2, p2d):
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return period
+
+
+def test_phase_times_run_from_the_delayed_phase_to_the_end_of_the_phase(tmp_path):
+    period = phase_lines(tmp_path / "settled.txt")
+    transfer, sample = model_blocks.phase_times(str(tmp_path), 1.2, period, ".param fclk=2560000.0\n")
+    # 10 % into the delayed phase's rising edge until 10 % before the end of the phase's falling edge
+    expected = period / 2 + 1e-9 - 4e-9 - 3e-9 - 0.2e-9
+    assert transfer == pytest.approx(expected, abs=0.05e-9)
+    assert sample == pytest.approx(expected, abs=0.05e-9)
+    longer = phase_lines(tmp_path / "settled.txt", late=6e-9)
+    assert model_blocks.phase_times(str(tmp_path), 1.2, longer, ".param fclk=2560000.0\n")[0] == pytest.approx(
+        expected - 3e-9, abs=0.05e-9)
+
+
+def test_phase_times_of_a_stopped_clock_fail(tmp_path):
+    path = tmp_path / "settled.txt"
+    path.write_text("time p1b p1d p2b p2d\n0 1.2 0 1.2 0\n1e-6 1.2 0 1.2 0\n")
+    with pytest.raises(Exception):
+        model_blocks.phase_times(str(tmp_path), 1.2, 1 / 2.56e6, ".param fclk=2560000.0\n")
