@@ -1,5 +1,6 @@
 """Agreement of the model with the transistors on bitstream density at +0.3 of full scale."""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -11,9 +12,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import held  # noqa: E402
+import loopgain  # noqa: E402
+import model_blocks  # noqa: E402
+import noise  # noqa: E402
 import probes  # noqa: E402
 import waves  # noqa: E402
-from model import modulator  # noqa: E402
+from model import loop  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "agree.sp")
 START, FIRST, COUNT = 2e-6, 64, 256
@@ -63,14 +67,11 @@ def read_run(path, period, threshold, vrefp, vrefn):
     return decisions, states[0], states[1]
 
 
-def model_decisions(folder, inputs, x1, x2):
-    """The model's decisions for the inputs from the state (x1, x2). The ideal loop reads nothing from folder."""
-    state = modulator.State(x1, x2)
-    decisions = []
-    for u in inputs:
-        state, v = modulator.step(state, u)
-        decisions.append(v)
-    return np.array(decisions, dtype=float)
+def model_decisions(parameters, inputs, x1, x2):
+    """The model's decisions for the inputs from the state (x1, x2). The transistors are silent in a
+    transient, so the model runs without its noise and ripple."""
+    quiet = dataclasses.replace(parameters, noise=0.0, supply_to_x1=0.0, supply_to_input=0.0)
+    return loop.run(quiet, inputs, x1, x2).decisions.astype(float)
 
 
 def agreement(transistor, model):
@@ -118,9 +119,12 @@ def main():
     with open(DECK) as stream:
         din = deck_input(stream.read())
 
+    # block parameters first, since they take minutes where the transistor run takes a quarter of an hour
+    parameters = model_blocks.measure(folder)
+
     table = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     transistor, x1, x2 = read_run(table, period, vdd / 2, vrefp, vrefn)
-    model = model_decisions(folder, [din] * COUNT, x1, x2)
+    model = model_decisions(parameters, [din] * COUNT, x1, x2)
     density_transistor, density_model, difference = agreement(transistor, model)
 
     print(f"x1_start = {x1:.6f}")
@@ -134,5 +138,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BadRun, waves.BadWaveform, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+    except (BadRun, model_blocks.BadBlock, held.BadRun, loopgain.BadLoop, noise.BadNoise, waves.BadWaveform, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"agree: {error}")

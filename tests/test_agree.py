@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import sys
@@ -10,7 +11,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import agree  # noqa: E402
 import waves  # noqa: E402
-from model import modulator  # noqa: E402
+from model import loop, modulator  # noqa: E402
+
+IDEAL = loop.Parameters()
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PERIOD = 1 / 2.56e6
@@ -69,22 +72,22 @@ def test_states_and_decisions_of_the_counted_cycles(tmp_path):
 def test_model_from_the_read_state_repeats_the_run(tmp_path):
     states, decisions = ideal_run()
     transistor, x1, x2 = read(write_run(tmp_path / "run.txt", states, decisions))
-    model = agree.model_decisions(str(tmp_path), [0.3] * agree.COUNT, x1, x2)
+    model = agree.model_decisions(IDEAL, [0.3] * agree.COUNT, x1, x2)
     assert list(model) == list(transistor)
     assert agree.agreement(transistor, model)[2] == 0
     assert agree.differing(transistor, model) == 0
 
 
 def test_model_decisions_by_hand():
-    assert list(agree.model_decisions(".", [0.2, 0.2], 0.0, 0.0)) == [1, -1]
-    assert list(agree.model_decisions(".", [0.2, 0.2], 0.0, -0.01)) == [-1, 1]
+    assert list(agree.model_decisions(IDEAL, [0.2, 0.2], 0.0, 0.0)) == [1, -1]
+    assert list(agree.model_decisions(IDEAL, [0.2, 0.2], 0.0, -0.01)) == [-1, 1]
 
 
 def test_a_state_read_one_cycle_late_breaks_the_agreement(tmp_path):
     states, decisions = ideal_run()
     transistor, _, _ = read(write_run(tmp_path / "run.txt", states, decisions))
     x1, x2 = states[agree.FIRST + 1]
-    model = agree.model_decisions(str(tmp_path), [0.3] * agree.COUNT, x1, x2)
+    model = agree.model_decisions(IDEAL, [0.3] * agree.COUNT, x1, x2)
     assert list(model) != list(transistor)
 
 
@@ -206,3 +209,17 @@ def test_run_that_ends_before_the_first_counted_cycle_fails(tmp_path):
     states, decisions = ideal_run()
     with pytest.raises((waves.BadWaveform, agree.BadRun)):
         read(write_run(tmp_path / "run.txt", states, decisions, cycles=agree.FIRST - 2))
+
+
+def test_model_decisions_take_the_corner_parameters():
+    inputs = [0.3] * agree.COUNT
+    ideal = agree.model_decisions(IDEAL, inputs, 0.05, -0.02)
+    leaky = agree.model_decisions(dataclasses.replace(IDEAL, gain1=20.0, gain2=20.0), inputs, 0.05, -0.02)
+    assert list(leaky) != list(ideal)
+
+
+def test_model_decisions_leave_out_noise_and_ripple():
+    inputs = [0.3] * agree.COUNT
+    ideal = agree.model_decisions(IDEAL, inputs, 0.05, -0.02)
+    noisy = dataclasses.replace(IDEAL, noise=0.05, supply_to_x1=0.5, supply_to_input=0.5)
+    assert list(agree.model_decisions(noisy, inputs, 0.05, -0.02)) == list(ideal)
