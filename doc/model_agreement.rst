@@ -33,9 +33,11 @@ unit of either state is 0.6 V differential because the unit capacitors of sc1 an
 1/4, Cs2x/Ci2 = c2 = 1/2 and Cs2d/Ci2 = a2 = 1/4. ``tests/test_agree.py`` checks these ratios against the
 cells.
 
-The model is stepped in ``model_decisions`` alone, which runs the ideal loop of ``model/modulator.py`` for
-256 cycles at u = din from the read state. It takes the run folder so that measured block parameters can be
-read there in its place.
+Before the transient, the bench measures the model's parameters at its own corner with the block
+simulations of the model bench (``benches/model_blocks.py``, described in :doc:`model`), in its own run
+folder. ``model_decisions`` then runs ``model/loop.py`` with those parameters for 256 cycles at u = din from
+the read state. Noise and supply ripple are left out of this run, because the transistors are silent in a
+transient and their rail is clean.
 
 Figures
 -------
@@ -57,8 +59,8 @@ Figures
 For the ideal loop the sum of u - v over the window is the change of x1 divided by a1, so each density is
 din less the change of x1 over 64 (a1 times 256 cycles). Both runs start from the same x1, and x1 stays
 within about -0.2 to +0.6 at this input, so the ends of x1 alone can part the densities by about 0.01.
-The rest of the row's margin is taken by any input error of the transistors (gain, offset, charge
-injection), which the ideal model does not have.
+The rest of the row's margin is taken by the input errors of the transistors that the model does not
+carry (offset, charge injection, capacitor mismatch).
 
 Results
 -------
