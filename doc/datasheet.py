@@ -1,0 +1,385 @@
+"""The datasheet's characteristics table, from a sign-off report, and its plots, from bench run folders."""
+
+import argparse
+import csv
+import fnmatch
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import loopgain  # noqa: E402
+
+
+class BadInput(Exception):
+    pass
+
+
+# benches whose figures come from no netlist of the modulator
+NOT_NETLIST = {"model": "model", "sinc3": "RTL", "sinc3_reset": "RTL", "flow": "routed layout"}
+STRETCH_NOTE = re.compile(r"^stretch row (\w+)(, not measured)?: (.*)$")
+NO_BENCH = re.compile(r"^there is no \[\[bench\]\] named \w+ yet$")
+
+
+def load_config(path, root=ROOT):
+    """The configuration with its included files merged in: lists of tables add up, other keys are kept."""
+    try:
+        with open(path, "rb") as stream:
+            config = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BadInput(f"{path}: {error}") from None
+    included = config.pop("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        for key, value in load_config(os.path.join(root, name), root).items():
+            if isinstance(value, list) and isinstance(config.get(key), list):
+                config[key] = value + config[key]
+            else:
+                config.setdefault(key, value)
+    return config
+
+
+def load_report(path):
+    try:
+        with open(path) as stream:
+            report = json.load(stream)
+    except (OSError, json.JSONDecodeError) as error:
+        raise BadInput(f"{path}: {error}") from None
+    spec = report.get("checks", {}).get("spec") if isinstance(report, dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list) or not isinstance(report.get("name"), str):
+        raise BadInput(f"{path}: no spec check with items, or no name")
+    return report
+
+
+def load_values(path):
+    """{row: [(where, value text, netlist)]} from the spec/values.csv that a run leaves beside report.json."""
+    if not os.path.isfile(path):
+        raise BadInput(f"{path}: no such file")
+    values = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise BadInput(f"{path}: not a values table (row, where, value)")
+        for number, line in enumerate(reader, start=2):
+            text = (line["value"] or "").strip()
+            try:
+                value = float(text)
+            except ValueError:
+                raise BadInput(f"{path}:{number}: {line['row']} at {line['where']}: not a number: {text!r}") from None
+            if not math.isfinite(value):
+                raise BadInput(f"{path}:{number}: {line['row']}: not finite")
+            values.setdefault(line["row"], []).append((line["where"], text, line.get("netlist") or ""))
+    return values
+
+
+def load_pending(path):
+    if not os.path.isfile(path):
+        raise BadInput(f"{path}: no such file")
+    with open(path) as stream:
+        return [line.split()[0] for line in stream if line.strip() and not line.lstrip().startswith("#")]
+
+
+def worst(row, found):
+    """(where, value text) of the worst value: the least for a lower bound, the greatest for an upper one,
+    and the one nearest a bound, or farthest past it, for a range."""
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        raise BadInput(f"row {row['name']} has no limit")
+
+    def margin(entry):
+        value = float(entry[1])
+        return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+
+    return min(found, key=margin)[:2]
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    return f"at least {low:g}{unit}" if low is not None else f"at most {high:g}{unit}"
+
+
+def deck_cells(path, cells, schematic, root, seen=None):
+    """Library cells that a deck instantiates, through its includes and the cells' own netlists."""
+    seen = set() if seen is None else seen
+    path = os.path.normpath(path)
+    if path in seen:
+        return set()
+    if not os.path.isfile(path):
+        raise BadInput(f"{path}: no such file")
+    seen.add(path)
+    with open(path) as stream:
+        text = re.sub(r"\n\+", " ", stream.read())
+    found = set()
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".include" and len(words) > 1:
+            name = words[1].strip("'\"")
+            found |= deck_cells(os.path.join(os.path.dirname(path), name), cells, schematic, root, seen)
+        elif words[0][:1].lower() == "x":
+            model = [word for word in words[1:] if "=" not in word][-1:]
+            if model and model[0] in cells:
+                found.add(model[0])
+                found |= deck_cells(os.path.join(root, schematic.format(cell=model[0])), cells, schematic, root, seen)
+    return found
+
+
+def extracted_cells(config):
+    library = config.get("library", {})
+    names = set(library.get("cells", []))
+    if any(key in library for key in ("extracted", "layout", "parasitics")):
+        return names
+    return {cell["name"] for cell in config.get("cell", []) if any(key in cell for key in ("extracted", "layout", "parasitics"))}
+
+
+def source(row, benches, config, root=ROOT):
+    """Model, RTL, schematic or extracted: what the row's figure was simulated on."""
+    bench_name = row["figure"].split(".")[0]
+    bench = benches.get(bench_name)
+    if bench is None:
+        return "no bench"
+    if bench_name in NOT_NETLIST:
+        return NOT_NETLIST[bench_name]
+    library = config.get("library", {})
+    names = set(library.get("cells", []))
+    if "cell" in bench:
+        used = {bench["cell"]} if isinstance(bench["cell"], str) else set(bench["cell"])
+    elif "deck" in bench:
+        used = deck_cells(os.path.join(root, bench["deck"]), names, library.get("schematic", "cells/{cell}.spice"), root)
+    else:
+        used = set()
+    drawn = used & extracted_cells(config)
+    if row.get("cell") in drawn:
+        found = "extracted"
+    elif drawn:
+        found = f"schematic, {', '.join(sorted(drawn))} extracted"
+    else:
+        found = "schematic"
+    return f"model and {found}" if bench_name == "agree" else found
+
+
+def characteristics(report, values, config, pending, root=ROOT):
+    """One dict a row of the configuration: name, about, limit, worst, where, source and status."""
+    items = {item.get("name"): item for item in report["checks"]["spec"]["items"]}
+    stretch_notes = {}
+    for note in report["checks"]["spec"].get("notes", []):
+        match = STRETCH_NOTE.match(note)
+        if match:
+            stretch_notes[match[1]] = (match[2] is None, match[3])
+    figures = report.get("figures", {})
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    rows = []
+    for row in config.get("spec", []):
+        name = row["name"]
+        item = items.get(name)
+        stretch = bool(row.get("stretch"))
+        if item is None and name not in stretch_notes:
+            raise BadInput(f"row {name} is neither an item of the spec check nor a stretch note")
+        if item is not None and item.get("status") not in ("pass", "fail"):
+            raise BadInput(f"row {name}: status {item.get('status')!r}")
+        found = values.get(name, [])
+        measured = bool(found) if item is None else bool(found) or item["status"] == "pass"
+        if item is not None and item["status"] == "pass" and not found:
+            raise BadInput(f"row {name} passed with no value in the values table")
+        where, value = worst(row, found) if found else ("", "")
+        figure = figures.get(f"spec.{name}")
+        if found and figure is not None and not math.isclose(float(value), float(figure), rel_tol=1e-3, abs_tol=1e-9):
+            raise BadInput(f"row {name}: worst value {value} differs from the report's figure {figure}")
+        if found and figure is None and not stretch:
+            raise BadInput(f"row {name}: measured, with no figure in the report")
+        key = f"{report['name']}:spec:{name}"
+        is_pending = any(fnmatch.fnmatchcase(key, pattern) for pattern in pending)
+        if stretch:
+            status = "stretch, measured" if measured else "stretch, not measured"
+        elif item["status"] == "pass":
+            status = "met"
+        elif is_pending:
+            status = "open"
+        else:
+            status = "not run" if NO_BENCH.match(item.get("text", "")) else "failed"
+        rows.append({"name": name, "about": row.get("about", ""), "limit": limit_text(row),
+                     "worst": f"{value} {row['unit']}" if value and row.get("unit") else value, "where": where,
+                     "source": source(row, benches, config, root) if measured else "", "status": status})
+    for name in items:
+        if name not in {row["name"] for row in config.get("spec", [])}:
+            raise BadInput(f"the report has a row {name} that the configuration lacks")
+    return rows
+
+
+def cell(text):
+    text = str(text).replace("\\", "\\\\").replace("*", r"\*").replace("`", r"\`").replace("|", r"\|")
+    return "\\" + text if re.match(r"^[-+]\s|^\d+\.\s", text) else text
+
+
+def table_rst(rows, run_name, report_path):
+    lines = [f".. generated by doc/datasheet.py table from {report_path}; regenerate it with make datasheet", "",
+             f".. list-table:: Characteristics, run {cell(run_name)}", "   :header-rows: 1",
+             "   :widths: 14 34 12 12 12 8 8", ""]
+    body = [["Row", "Figure", "Limit", "Worst", "Where", "Source", "Status"]]
+    for row in rows:
+        if not re.fullmatch(r"\w+", row["name"]):
+            raise BadInput(f"row name {row['name']!r}")
+        body.append([f"``{row['name']}``"] + [cell(row[key]) for key in ("about", "limit")]
+                    + [cell(row["worst"] or "not measured")] + [cell(row[key]) for key in ("where", "source", "status")])
+    for entries in body:
+        lines.append(f"   * - {entries[0]}")
+        lines += [f"     - {entry}" if entry else "     -" for entry in entries[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def table(arguments):
+    report = load_report(arguments.report)
+    values = load_values(os.path.join(os.path.dirname(os.path.abspath(arguments.report)), "spec", "values.csv"))
+    config = load_config(arguments.config)
+    rows = characteristics(report, values, config, load_pending(arguments.pending))
+    sys.stdout.write(table_rst(rows, arguments.run_name, os.path.relpath(arguments.report, ROOT)))
+
+
+def bench_command(folder):
+    path = os.path.join(folder, "command.log.cmd")
+    if not os.path.isfile(path):
+        raise BadInput(f"{path}: no such file")
+    with open(path) as stream:
+        return stream.read()
+
+
+def printed(folder, name):
+    """A figure as the bench printed it in its command.log."""
+    path = os.path.join(folder, "command.log")
+    if not os.path.isfile(path):
+        raise BadInput(f"{path}: no such file")
+    with open(path) as stream:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", stream.read())
+    if len(found) != 1:
+        raise BadInput(f"{path}: {len(found)} lines give {name}")
+    return float(found[0])
+
+
+def return_ratio(folder, loop, phase, signs):
+    """(frequency, return ratio) of one loop held in one phase, from the two injections that the loop bench wrote."""
+    tables = [loopgain.read_ac(os.path.join(folder, f"{loop}_{phase}_{injection}.txt")) for injection in "vi"]
+    count = len(signs)
+    names = [name for name in tables[0] if name != "frequency"]
+    if len(names) != 3 * count or list(tables[1]) != list(tables[0]) or not all(name.startswith("i(") for name in names[2 * count:]):
+        raise BadInput(f"{folder}: {loop}_{phase}: not {count} driver, {count} gate and {count} probe columns in both tables")
+    if len(tables[0]["frequency"]) != len(tables[1]["frequency"]) or not all(tables[0]["frequency"] == tables[1]["frequency"]):
+        raise BadInput(f"{folder}: {loop}_{phase}: the two injections have different frequencies")
+    voltage, current = tables
+    drivers, gates, probes = names[:count], names[count:2 * count], names[2 * count:]
+    forward = sum(sign * voltage[gate] for sign, gate in zip(signs, gates))
+    back = sum(sign * voltage[driver] for sign, driver in zip(signs, drivers))
+    into_driver = sum(-sign * current[probe] for sign, probe in zip(signs, probes))
+    into_gates = sum(abs(sign) / count for sign in signs) - into_driver
+    return voltage["frequency"], loopgain.tian(-back / forward, into_driver / into_gates)
+
+
+def loop_signs(command, loop):
+    match = re.search(rf"(?:^|\s){re.escape(loop)}=(\S+)", command)
+    if not match:
+        raise BadInput(f"the bench command names no loop {loop}: {command.strip()}")
+    signs = []
+    for word in match[1].split(","):
+        if word[:1] not in "+-" or len(word) < 2:
+            raise BadInput(f"loop {loop}: side {word!r} is not +net or -net")
+        signs.append(1.0 if word[0] == "+" else -1.0)
+    return signs
+
+
+def loop_phase(frequency, ratio):
+    """Phase in degrees, unwrapped and starting near 0 (a negative loop) at the return ratio's peak, as the
+    margin is read, so that the margin is 180 deg plus the phase at crossover."""
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    peak = int(np.argmax(np.abs(ratio)))
+    start = phase[peak] % 360
+    return phase + (start - 360 if start > 90 else start) - phase[peak]
+
+
+def loop_curves(folder, loop="dm"):
+    """{phase: (frequency, gain in dB, phase in deg, margin)} of one loop, each margin checked against the bench's own."""
+    signs = loop_signs(bench_command(folder), loop)
+    curves = {}
+    for phase in ("p1", "p2"):
+        frequency, ratio = return_ratio(folder, loop, phase, signs)
+        margin, _ = loopgain.phase_margin(frequency, ratio)
+        expected = printed(folder, f"{loop}_{phase}_pm_deg")
+        if abs(margin - expected) > 0.01:
+            raise BadInput(f"{folder}: {loop} {phase}: margin {margin:.3f} deg here, {expected:.3f} deg from the bench")
+        curves[phase] = (frequency, 20 * np.log10(np.abs(ratio)), loop_phase(frequency, ratio), margin)
+    return curves
+
+
+def run_folders(folder, bench):
+    """{where: folder} of one bench's runs inside a signoff sim or signoff run folder."""
+    top = os.path.join(folder, "spec", bench)
+    if not os.path.isdir(top):
+        return {}
+    return {name: os.path.join(top, name) for name in sorted(os.listdir(top)) if os.path.isdir(os.path.join(top, name))}
+
+
+def plot_loop(curves, where, run, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (gain_axis, phase_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    for phase, (frequency, gain, angle, margin) in curves.items():
+        label = f"held in {phase}, margin {margin:.1f} deg"
+        gain_axis.semilogx(frequency, gain, label=label)
+        phase_axis.semilogx(frequency, angle, label=label)
+    gain_axis.axhline(0, color="grey", linewidth=0.8)
+    phase_axis.axhline(-180, color="grey", linewidth=0.8)
+    gain_axis.set_ylabel("return ratio (dB)")
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    gain_axis.legend(fontsize=8)
+    gain_axis.set_title(f"OTA1 differential loop, {where}, {run}", fontsize=9)
+    for axis in (gain_axis, phase_axis):
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def plots(arguments):
+    made = []
+    for folder in arguments.folders:
+        for where, run in run_folders(folder, "ota1_loop").items():
+            path = os.path.join(arguments.out, f"ota1_loop_{where}.png")
+            plot_loop(loop_curves(run), where, os.path.relpath(folder, ROOT), path)
+            made.append(path)
+    if not made:
+        raise BadInput(f"no ota1_loop or mod_dc runs in {', '.join(arguments.folders)}")
+    for path in made:
+        print(f"wrote {os.path.relpath(path, ROOT)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="datasheet.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make_table = commands.add_parser("table")
+    make_table.add_argument("report")
+    make_table.add_argument("run_name")
+    make_table.add_argument("--config", default=os.path.join(ROOT, "signoff", "modulator.toml"))
+    make_table.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
+    make_plots = commands.add_parser("plots")
+    make_plots.add_argument("folders", nargs="+")
+    make_plots.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    arguments = parser.parse_args(argv)
+    try:
+        table(arguments) if arguments.command == "table" else plots(arguments)
+    except (BadInput, loopgain.BadLoop) as error:
+        sys.exit(f"datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main()

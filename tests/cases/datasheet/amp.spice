@@ -1,0 +1,2 @@
+.subckt amp vdd vss inp inn outp outn
+.ends amp

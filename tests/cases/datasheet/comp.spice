@@ -1,0 +1,2 @@
+.subckt comp vdd vss inp inn clk q qb
+.ends comp
