@@ -4,7 +4,7 @@ CONFIG := signoff/modulator.toml
 DIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: check test layout signoff run ron pending crossings clean
+.PHONY: check test layout signoff run ron pending crossings datasheet clean
 
 check: test pending layout signoff
 
@@ -51,6 +51,24 @@ crossings: layout
 	@cat build/crossings/*.log | grep -v '^Not a sign-off' | sort > build/crossings/figures.txt
 	@cat build/crossings/figures.txt
 	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; rm build/crossings/failed.txt; exit 1; fi
+
+REPORT ?= build/signoff/modulator/report.json
+RUN_NAME ?= make check
+RUNS ?= build/signoff/modulator
+TABLE_CONFIG ?= $(CONFIG)
+PLOT_PYTHON ?= build/venv/bin/python
+
+# the table from a sign-off report, and the plots from the run folders of ota1_loop and mod_dc. The table is
+# written aside first, so that a report it refuses leaves the committed one in place
+datasheet: $(PLOT_PYTHON)
+	@mkdir -p build/datasheet
+	$(PYTHON) doc/datasheet.py table $(REPORT) "$(RUN_NAME)" --config $(TABLE_CONFIG) > build/datasheet/characteristics.rst
+	mv build/datasheet/characteristics.rst doc/characteristics.rst
+	$(PLOT_PYTHON) doc/datasheet.py plots $(RUNS)
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib numpy
 
 clean:
 	rm -rf build

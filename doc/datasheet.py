@@ -25,6 +25,7 @@ class BadInput(Exception):
 # benches whose figures come from no netlist of the modulator
 NOT_NETLIST = {"model": "model", "sinc3": "RTL", "sinc3_reset": "RTL", "flow": "routed layout"}
 STRETCH_NOTE = re.compile(r"^stretch row (\w+)(, not measured)?: (.*)$")
+DIN = re.compile(r"(\w+?)_din_([-+]?[0-9.]+)")
 NO_BENCH = re.compile(r"^there is no \[\[bench\]\] named \w+ yet$")
 
 
@@ -253,16 +254,22 @@ def bench_command(folder):
         return stream.read()
 
 
-def printed(folder, name):
-    """A figure as the bench printed it in its command.log."""
-    path = os.path.join(folder, "command.log")
+def printed(folder, name, log="command.log"):
+    """A figure as the bench printed it in one of its logs."""
+    path = os.path.join(folder, log)
     if not os.path.isfile(path):
         raise BadInput(f"{path}: no such file")
     with open(path) as stream:
         found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", stream.read())
     if len(found) != 1:
         raise BadInput(f"{path}: {len(found)} lines give {name}")
-    return float(found[0])
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BadInput(f"{path}: {name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise BadInput(f"{path}: {name} is not finite")
+    return value
 
 
 def return_ratio(folder, loop, phase, signs):
@@ -326,14 +333,35 @@ def run_folders(folder, bench):
     return {name: os.path.join(top, name) for name in sorted(os.listdir(top)) if os.path.isdir(os.path.join(top, name))}
 
 
-def plot_loop(curves, where, run, path):
+def density_points(folder):
+    """[(corner, din, density, density error, start-up in us, power in mW)] of the mod_dc runs in a folder."""
+    points = []
+    for where, run in run_folders(folder, "mod_dc").items():
+        match = DIN.fullmatch(where)
+        if not match:
+            raise BadInput(f"{run}: no din in the run's name")
+        figures = [printed(run, name, "post.log") for name in ("density", "density_err", "startup_us", "power_mw")]
+        if abs(figures[1] - abs(figures[0] - float(match[2]))) > 1e-5:
+            raise BadInput(f"{run}: density {figures[0]} and error {figures[1]} do not agree with din = {match[2]}")
+        points.append((match[1], float(match[2]), *figures))
+    return points
+
+
+def pyplot_module():
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
+    return pyplot
 
+
+def plot_loops(loops, title, path):
+    """The worse phase of each corner's differential loop."""
+    pyplot = pyplot_module()
     figure, (gain_axis, phase_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    for phase, (frequency, gain, angle, margin) in curves.items():
-        label = f"held in {phase}, margin {margin:.1f} deg"
+    for where, curves in loops.items():
+        phase = min(curves, key=lambda name: curves[name][3])
+        frequency, gain, angle, margin = curves[phase]
+        label = f"{where}, held in {phase}, margin {margin:.1f} deg"
         gain_axis.semilogx(frequency, gain, label=label)
         phase_axis.semilogx(frequency, angle, label=label)
     gain_axis.axhline(0, color="grey", linewidth=0.8)
@@ -342,7 +370,7 @@ def plot_loop(curves, where, run, path):
     phase_axis.set_ylabel("phase (deg)")
     phase_axis.set_xlabel("frequency (Hz)")
     gain_axis.legend(fontsize=8)
-    gain_axis.set_title(f"OTA1 differential loop, {where}, {run}", fontsize=9)
+    gain_axis.set_title(title, fontsize=9)
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
@@ -350,17 +378,51 @@ def plot_loop(curves, where, run, path):
     pyplot.close(figure)
 
 
+def plot_density(points, title, path):
+    pyplot = pyplot_module()
+    figure, (density_axis, error_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.5),
+                                                        gridspec_kw={"height_ratios": [2, 1]})
+    density_axis.plot([-1, 1], [-1, 1], color="grey", linewidth=0.8, label="ideal")
+    for corner in sorted({point[0] for point in points}):
+        chosen = sorted(point for point in points if point[0] == corner)
+        inputs = [point[1] for point in chosen]
+        density_axis.plot(inputs, [point[2] for point in chosen], "o", label=corner)
+        error_axis.plot(inputs, [point[2] - point[1] for point in chosen], "o", label=corner)
+    for bound in (-0.04, 0.04):
+        error_axis.axhline(bound, color="red", linewidth=0.8)
+    density_axis.set_ylabel("density over 256 cycles")
+    error_axis.set_ylabel("density - din")
+    error_axis.set_xlabel("din (share of full scale)")
+    error_axis.set_ylim(-0.06, 0.06)
+    density_axis.legend(fontsize=8)
+    density_axis.set_title(title, fontsize=9)
+    for axis in (density_axis, error_axis):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
 def plots(arguments):
-    made = []
+    loops, points = {}, []
     for folder in arguments.folders:
+        if not os.path.isdir(folder):
+            raise BadInput(f"{folder}: no such folder")
         for where, run in run_folders(folder, "ota1_loop").items():
-            path = os.path.join(arguments.out, f"ota1_loop_{where}.png")
-            plot_loop(loop_curves(run), where, os.path.relpath(folder, ROOT), path)
-            made.append(path)
-    if not made:
-        raise BadInput(f"no ota1_loop or mod_dc runs in {', '.join(arguments.folders)}")
-    for path in made:
-        print(f"wrote {os.path.relpath(path, ROOT)}")
+            loops[where] = loop_curves(run)
+        points += density_points(folder)
+    names = ", ".join(os.path.relpath(os.path.abspath(folder), ROOT) for folder in arguments.folders)
+    if not loops and not points:
+        raise BadInput(f"no ota1_loop or mod_dc runs in {names}")
+    if loops:
+        plot_loops(loops, f"OTA1 differential loop, {names}", os.path.join(arguments.out, "ota1_loop.png"))
+        for where, curves in loops.items():
+            print(f"ota1_loop {where}: " + ", ".join(f"{phase} margin {curves[phase][3]:.3f} deg" for phase in curves))
+    if points:
+        plot_density(points, f"mod_dc, {names}", os.path.join(arguments.out, "mod_dc.png"))
+        for corner, din, density, error, startup, power in sorted(points):
+            print(f"mod_dc {corner} din={din:g}: density {density:.6f}, error {error:.6f}, "
+                  f"start-up {startup:.4f} us, power {power:.5f} mW")
 
 
 def main(argv=None):

@@ -262,3 +262,50 @@ def test_missing_injection_table_fails(tmp_path):
     os.remove(folder / "dm_p2_i.txt")
     with pytest.raises(datasheet.loopgain.BadLoop):
         datasheet.loop_curves(str(folder))
+
+
+# density runs for the plots
+
+def density_folder(tmp_path, runs):
+    for name, text in runs.items():
+        folder = tmp_path / "spec" / "mod_dc" / name
+        folder.mkdir(parents=True)
+        if text is not None:
+            (folder / "post.log").write_text(text)
+    return str(tmp_path)
+
+
+def post(density, error, startup=6.5, power=0.45):
+    return f"density = {density}\ndensity_err = {error}\nstartup_us = {startup}\npower_mw = {power}\n"
+
+
+def test_density_points_read_each_run(tmp_path):
+    folder = density_folder(tmp_path, {"tt_din_-0.75": post(-0.742188, 0.007812), "ss_cold_din_0.5": post(0.5, 0, 6.17, 0.5),
+                                       "tt_din_0.0": post(0.007812, 0.007812)})
+    points = sorted(datasheet.density_points(folder))
+    assert points == [("ss_cold", 0.5, 0.5, 0.0, 6.17, 0.5), ("tt", -0.75, -0.742188, 0.007812, 6.5, 0.45),
+                      ("tt", 0.0, 0.007812, 0.007812, 6.5, 0.45)]
+
+
+def test_density_with_the_wrong_sign_of_din_fails(tmp_path):
+    folder = density_folder(tmp_path, {"tt_din_0.75": post(-0.742188, 0.007812)})
+    with pytest.raises(datasheet.BadInput, match="do not agree"):
+        datasheet.density_points(folder)
+
+
+@pytest.mark.parametrize("text", [None, "density = 0.5\n", post("0.5x", 0), post(0.5, 0) + "density = 0.5\n"])
+def test_missing_or_garbled_post_log_fails(tmp_path, text):
+    folder = density_folder(tmp_path, {"tt_din_0.5": text})
+    with pytest.raises(datasheet.BadInput):
+        datasheet.density_points(folder)
+
+
+def test_run_without_din_fails(tmp_path):
+    folder = density_folder(tmp_path, {"tt": post(0.5, 0)})
+    with pytest.raises(datasheet.BadInput, match="no din"):
+        datasheet.density_points(folder)
+
+
+def test_plots_of_a_folder_with_no_runs_fail(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "plots", str(tmp_path), "--out", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0 and "no ota1_loop or mod_dc runs" in done.stderr
