@@ -404,22 +404,26 @@ def plot_density(points, title, path):
 
 
 def plots(arguments):
-    loops, points = {}, []
+    loops, points, sources = {}, [], {"loop": [], "density": []}
     for folder in arguments.folders:
         if not os.path.isdir(folder):
             raise BadInput(f"{folder}: no such folder")
+        name = os.path.relpath(os.path.abspath(folder), ROOT)
         for where, run in run_folders(folder, "ota1_loop").items():
             loops[where] = loop_curves(run)
-        points += density_points(folder)
-    names = ", ".join(os.path.relpath(os.path.abspath(folder), ROOT) for folder in arguments.folders)
+            sources["loop"] += [name]
+        found = density_points(folder)
+        points += found
+        sources["density"] += [name] if found else []
     if not loops and not points:
-        raise BadInput(f"no ota1_loop or mod_dc runs in {names}")
+        raise BadInput(f"no ota1_loop or mod_dc runs in {', '.join(arguments.folders)}")
     if loops:
-        plot_loops(loops, f"OTA1 differential loop, {names}", os.path.join(arguments.out, "ota1_loop.png"))
+        title = f"OTA1 differential loop, {', '.join(dict.fromkeys(sources['loop']))}"
+        plot_loops(loops, title, os.path.join(arguments.out, "ota1_loop.png"))
         for where, curves in loops.items():
             print(f"ota1_loop {where}: " + ", ".join(f"{phase} margin {curves[phase][3]:.3f} deg" for phase in curves))
     if points:
-        plot_density(points, f"mod_dc, {names}", os.path.join(arguments.out, "mod_dc.png"))
+        plot_density(points, f"mod_dc, {', '.join(sources['density'])}", os.path.join(arguments.out, "mod_dc.png"))
         for corner, din, density, error, startup, power in sorted(points):
             print(f"mod_dc {corner} din={din:g}: density {density:.6f}, error {error:.6f}, "
                   f"start-up {startup:.4f} us, power {power:.5f} mW")

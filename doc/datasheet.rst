@@ -1,0 +1,293 @@
+tiadeltasigma datasheet
+=======================
+
+tiadeltasigma is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on
+IHP SG13G2. It converts a 10 kHz band at a 2.56 MHz clock (OSR 128) from a 1.2 V analog supply and gives
+one bit a clock cycle. The loop is a Boser-Wooley modulator with two delaying integrators (a1 = 1/4,
+c2 = 1/2, a2 = 1/4), so that V = z^-2 U + (1 - z^-1)^2 E. Both integrator OTAs use common-gate (cascode)
+compensation, in which each compensation capacitor returns through the source of the first stage's PMOS
+cascode. This keeps the supply's path to the output behind a low impedance, and supply rejection is the
+block's main figure.
+
+The bitstream is meant for the sinc3 decimator that is delivered with the modulator as RTL
+(:doc:`decimator`). The modulator needs an external reference, common mode, bias current and clock.
+
+Block diagram
+-------------
+
+The input is sampled on Cs1 in p1 and integrated on Ci1 in p2. Integrator 2 takes integrator 1's output, and
+the comparator decides on integrator 2's output at the start of every p1. Its decision drives the one-bit
+DACs of both integrators and is the output dout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Block
+     - Cell
+     - Function
+   * - Integrator 1
+     - sc1, ota1
+     - Cs1 = 4 pF and Ci1 = 16 pF a side, bottom-plate switches, one-bit DAC to vrefp and vrefn, OTA1
+   * - Integrator 2
+     - sc2, ota2
+     - Cs2x = 0.5 pF, Cs2d = 0.25 pF and Ci2 = 1 pF a side, with OTA2
+   * - Quantizer
+     - comparator
+     - StrongARM latch clocked by p1, buffered into a NAND set-reset latch that drives dout
+   * - Clock generator
+     - clockgen
+     - non-overlapping phases p1 and p2, their delayed phases p1d and p2d, and every complement, from clk
+   * - Bias
+     - bias
+     - cascode mirror from iref for both OTAs, and the top-plate common mode vcmi from a divider between
+       vrefp and vcm
+
+Each OTA is a two-stage, fully differential amplifier with an NMOS input pair, a cascoded first stage, a
+common-source second stage, switched-capacitor common-mode feedback and a local common-mode loop on the first
+stage loads.
+
+Pins
+----
+
+The pins are the ports of the subcircuit ``modulator`` in ``cells/modulator.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 20 56
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - vdd
+     - supply
+     - analog, 1.2 V
+     - supply of every block, including the clock generator and the comparator
+   * - vss
+     - supply
+     - ground
+     - ground and substrate
+   * - vinp, vinn
+     - input
+     - analog
+     - differential input, sampled on Cs1 (4 pF a side) in p1
+   * - vrefp, vrefn
+     - input
+     - analog, reference
+     - positive and negative reference, 0.9 V and 0.3 V, switched onto Cs1 and Cs2d by the DACs
+   * - vcm
+     - input
+     - analog, reference
+     - common mode, 0.6 V, for the OTA outputs and the vcmi divider
+   * - iref
+     - input
+     - bias
+     - bias current, 10 uA into the pin
+   * - clk
+     - input
+     - digital, vdd
+     - modulator clock, 2.56 MHz, 50 % duty cycle
+   * - dout
+     - output
+     - digital, vdd
+     - bitstream, high for v = +1 and low for v = -1, updated after each rising edge of clk
+
+dout is held by the set-reset latch from one decision to the next. p1 rises only after the rising edge of clk
+and the non-overlap delay, so a flip-flop clocked by the rising edge of clk takes the previous decision. The
+testbenches read dout three quarters of a period after the rising edge of clk.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Clock frequency fs
+     - 
+     - 2.56 MHz
+     - 
+   * - Signal band
+     - 
+     - 10 kHz
+     - 
+   * - vrefp, vrefn, vcm
+     - 
+     - 0.9 V, 0.3 V, 0.6 V
+     - 
+   * - Bias current into iref
+     - 
+     - 10 uA
+     - 
+   * - Differential input u = (vinp - vinn) / 0.6 V
+     - -0.75
+     - 
+     - +0.75
+
+Full scale is the span of the reference, so u = +-1 corresponds to vinp - vinn = +-0.6 V around a common
+mode of vcm, and the density of the bitstream (the share of ones less the share of zeros) is u. The rows hold
+u = +-0.5 at every corner and u = -0.75, 0 and +0.75 at the typical corner. A second-order single-bit loop
+overloads as u approaches +-1, and no input beyond +-0.75 has been simulated.
+
+The corners are tt (1.2 V, 27 C), ss at 1.08 V with -40 C and with 85 C, and ff at 1.32 V and -40 C, with
+the worst-case passives at ss and the best-case passives at ff. The testbenches drive every input through a
+real source: the input through 500 Ohm, the references, vcm and clk through 50 Ohm, and the supply through
+1 Ohm with 100 pF of decoupling. The bias cell alone cannot keep its cascodes saturated at ff, 85 C and low
+supply, which lies outside the corners (:doc:`crossings`).
+
+Characteristics
+---------------
+
+The table below is generated by ``doc/datasheet.py`` from a sign-off report (``make datasheet``). Each row is
+a row of the specification or of the project's configuration, with its worst value over the corners it is
+held at. The source column says what was simulated: ``extracted`` is OTA1's extracted layout (capacitance
+only), ``schematic, ota1 extracted`` is a bench in which OTA1 alone is extracted and every other block is a
+schematic with wire-load estimates, and ``RTL`` is the decimator in Icarus Verilog. A row that is ``open`` is
+on the list of open items of ``signoff/pending`` and is not met yet. A row that is ``not run`` had no bench in
+the run that made the table.
+
+.. include:: characteristics.rst
+
+The table in this revision comes from one ``signoff run`` of a copy of ``signoff/modulator.toml`` that keeps
+every row, the cells and OTA1's extracted netlist, and only the benches ota1_ol, ota2_ol, ota1_loop,
+ota2_loop, settle, noise, comparator, clockgen and bias (run ``partial``, on the cells and benches of commit
+fd0b6da, after ``make layout``). The benches psrr, mod_dc, sinc3 and sinc3_reset were left out for time, so
+their rows read ``not run``, and the faults were not planted. A whole sign-off report replaces it with::
+
+    make datasheet REPORT=build/signoff/modulator/report.json RUN_NAME="make check" RUNS=build/signoff/modulator
+
+Density against DC input
+------------------------
+
+The tracking row (``tracking_tt``) holds the density at u = -0.75, 0 and +0.75 at the typical corner. Each
+point below is one run of the modulator bench, 320 clock cycles long with the density taken over cycles 64 to
+319, with OTA1 extracted and every other block a schematic, on the cells and benches of commit fd0b6da::
+
+    signoff sim signoff/modulator.toml mod_dc --corner tt --at din=0.75,-0.75 -j 1 --out build/datasheet/mod_dc_ends
+    signoff sim signoff/modulator.toml mod_dc --corner tt --at din=0 -j 1 --out build/datasheet/mod_dc_zero
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 18 18 20
+
+   * - u
+     - Density
+     - Error
+     - Start-up
+     - Power
+     - CPU time
+   * - -0.75
+     - -0.75
+     - 0
+     - 3.829 us
+     - 0.448 mW
+     - 19.0 min
+   * - 0
+     - 0
+     - 0
+     - 3.829 us
+     - 0.456 mW
+     - 19.4 min
+   * - +0.75
+     - +0.75
+     - 0
+     - 3.634 us
+     - 0.448 mW
+     - 19.0 min
+
+Over 256 cycles the density moves in steps of 1/128, and each of the three inputs falls on such a step. The
+two runs of ``mod_dc_ends`` took 38.0 min of CPU together, split here evenly, and ``mod_dc_zero`` took
+19.4 min. The ``density`` row holds u = +-0.5 at every corner, and these three runs do not replace it.
+
+Plots
+-----
+
+.. image:: ota1_loop.png
+   :width: 70 %
+
+OTA1's differential return ratio in integrator 1, by Tian's double injection, at tt with OTA1 extracted and
+every other block a schematic. The bench holds the integrators in p1 and in p2, and the plot shows p1, the
+phase with the lower margin. It comes
+from the ota1_loop bench's own output files in one run on the cells and benches of commit fd0b6da::
+
+    signoff sim signoff/modulator.toml ota1_loop --corner tt -j 1 --out build/datasheet/ota1_loop
+
+The margins read from the plotted curves, 88.95 deg in p1 and 89.78 deg in p2, equal those that the bench
+printed, and ``doc/datasheet.py`` refuses a run in which they differ by more than 0.01 deg. The loop closes
+through capacitors, so the return ratio peaks near 1 kHz and falls below it, and the margin is read at the
+crossover near 31 MHz. The run took 2.5 min of CPU.
+
+.. image:: mod_dc.png
+   :width: 70 %
+
+Bitstream density against the DC input at tt, from the three runs of the modulator bench listed under
+Density against DC input. The red lines are the +-0.04 limit of the density rows.
+
+Decimator
+---------
+
+``rtl/sinc3.sv`` decimates the bitstream by 128 with a third-order sinc filter, from 2.56 MHz to 20 kHz
+words. Its timing, fill and verification are described in :doc:`decimator`.
+
+========= ========= ===== ================================================================
+Port      Direction Width Function
+========= ========= ===== ================================================================
+clk       input     1     modulator clock (2.56 MHz), rising edge
+rst_n     input     1     synchronous reset, active low
+bitstream input     1     dout, 1 for v = +1 and 0 for v = -1
+data      output    22    unsigned word, held between valids
+valid     output    1     asserted for one clock when data is new, once every 128 clocks
+========= ========= ===== ================================================================
+
+A settled word stands for the bitstream density d as data = (d + 1) 2^20, so an all-zeros stream reads 0, an
+idle stream reads 2^20 and an all-ones stream reads 2^21. The first two words after reset are the filter's
+fill and the third is the first full window.
+
+Open items
+----------
+
+The following parts of the specification are not met yet, because they are not built. Their rows read
+``open`` in the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - SNDR, model agreement, supply spur
+     - The Python model has only the ideal loop, with no finite gain, settling, noise or supply coupling, so
+       the rows ``sndr``, ``model_agreement`` and ``supply_spur`` are not measured.
+   * - Decimator flow
+     - The OpenROAD flow script for the decimator is not built, so its slack, derate and routing rows are
+       not measured. The RTL passes its own bench and reset test.
+   * - Second circuit fault
+     - The planted fault that must move a figure of the model is not built.
+   * - Bias at ff and 85 C
+     - At ff, 85 C and 1.08 V, outside the corners, the bias cell's cascodes leave saturation by about
+       120 mV (:doc:`crossings`).
+   * - Spectrum plots
+     - The datasheet has no output spectrum, because that comes from the model.
+
+Related documents
+-----------------
+
+* :doc:`design_review` lists the faults found in the plan and their fixes.
+* :doc:`failures` records every design failure with its cause and fix.
+* :doc:`layout` describes the OTA1 layout and its extraction.
+* :doc:`noise` breaks the noise estimate down by contributor.
+* :doc:`crossings` gives the block benches at the crossings of the ranges.
+* :doc:`simulation_cost` records the CPU time of the modulator transient.
