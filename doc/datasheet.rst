@@ -117,35 +117,35 @@ Operating conditions
      - 27 C
      - 85 C
    * - Clock frequency fs
-     - 
+     -
      - 2.56 MHz
-     - 
+     -
    * - Signal band
-     - 
+     -
      - 10 kHz
-     - 
+     -
    * - vrefp, vrefn, vcm
-     - 
+     -
      - 0.9 V, 0.3 V, 0.6 V
-     - 
+     -
    * - Bias current into iref
-     - 
+     -
      - 10 uA
-     - 
-   * - Differential input u = (vinp - vinn) / 0.6 V
+     -
+   * - Differential input u = (vinp - vinn) / 0.6 V, as far as the rows reach
      - -0.75
-     - 
+     -
      - +0.75
 
 Full scale is the span of the reference, so u = +-1 corresponds to vinp - vinn = +-0.6 V around a common
 mode of vcm, and the density of the bitstream (the share of ones less the share of zeros) is u. The rows hold
-u = +-0.5 at every corner and u = -0.75, 0 and +0.75 at the typical corner. A second-order single-bit loop
-overloads as u approaches +-1, and no input beyond +-0.75 has been simulated.
+u = +-0.5 at every corner and u = -0.75, 0 and +0.75 at the typical corner, and go no further. A
+second-order single-bit loop overloads as u approaches +-1.
 
 The corners are tt (1.2 V, 27 C), ss at 1.08 V with -40 C and with 85 C, and ff at 1.32 V and -40 C, with
-the worst-case passives at ss and the best-case passives at ff. The testbenches drive every input through a
-real source: the input through 500 Ohm, the references, vcm and clk through 50 Ohm, and the supply through
-1 Ohm with 100 pF of decoupling. The bias cell alone cannot keep its cascodes saturated at ff, 85 C and low
+the worst-case passives at ss and the best-case passives at ff. The modulator testbench drives every input
+through a real source: the input through 500 Ohm, the references, vcm and clk through 50 Ohm with 1 ns clock
+edges, and the supply through 1 Ohm with 100 pF of decoupling. The bias cell alone cannot keep its cascodes saturated at ff, 85 C and low
 supply, which lies outside the corners (:doc:`crossings`).
 
 Characteristics
@@ -181,47 +181,46 @@ point below is one run of the modulator bench, 320 clock cycles long with the de
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 16 16 18 18 20
+   :widths: 20 20 20 20 20
 
    * - u
      - Density
      - Error
      - Start-up
      - Power
-     - CPU time
    * - -0.75
      - -0.75
      - 0
      - 3.829 us
      - 0.448 mW
-     - 19.0 min
    * - 0
      - 0
      - 0
      - 3.829 us
      - 0.456 mW
-     - 19.4 min
    * - +0.75
      - +0.75
      - 0
      - 3.634 us
      - 0.448 mW
-     - 19.0 min
 
 Over 256 cycles the density moves in steps of 1/128, and each of the three inputs falls on such a step. The
-two runs of ``mod_dc_ends`` took 38.0 min of CPU together, split here evenly, and ``mod_dc_zero`` took
-19.4 min. The ``density`` row holds u = +-0.5 at every corner, and these three runs do not replace it.
+two runs of ``mod_dc_ends`` took 38.0 min of CPU together and ``mod_dc_zero`` took 19.4 min. The three runs
+meet the limit of ``tracking_tt``, which reads ``not run`` in the table above because mod_dc was not part of
+that run. The ``density`` row holds u = +-0.5 at every corner, and these runs do not replace it.
 
 Plots
 -----
+
+Both plots are made by ``doc/datasheet.py plots`` from the run folders named in their captions.
 
 .. image:: ota1_loop.png
    :width: 70 %
 
 OTA1's differential return ratio in integrator 1, by Tian's double injection, at tt with OTA1 extracted and
 every other block a schematic. The bench holds the integrators in p1 and in p2, and the plot shows p1, the
-phase with the lower margin. It comes
-from the ota1_loop bench's own output files in one run on the cells and benches of commit fd0b6da::
+phase with the lower margin. It comes from the ota1_loop bench's own output files in one run on the cells
+and benches of commit fd0b6da::
 
     signoff sim signoff/modulator.toml ota1_loop --corner tt -j 1 --out build/datasheet/ota1_loop
 
