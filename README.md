@@ -114,6 +114,9 @@ with it.
 `make layout` writes `build/layout/ota1.gds` and measures it. `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges (`crossings/crossings.toml`), outside the sign-off.
 `make ron` prints the switch on-resistances at ss_cold.
+`make datasheet` writes the characteristics table of `doc/datasheet.rst` from a sign-off report (`REPORT`,
+named `RUN_NAME`) and its plots from run folders (`RUNS`); the plots need matplotlib, which the target installs
+in `build/venv`.
 
 ## Layout of the project
 
@@ -128,4 +131,4 @@ bench at the crossings of the specification's ranges (`crossings/crossings.toml`
 | `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`), and `gate_loads.py`, which writes the gate loads of the clock generator and comparator benches from the cells |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
-| `doc/` | the design review table, the notes on design failures, the layout, the noise estimate, the crossings, the decimator and the simulation cost of mod_dc |
+| `doc/` | the datasheet with its table and plots (`datasheet.py`), the design review table, the notes on design failures, the layout, the noise estimate, the crossings, the decimator and the simulation cost of mod_dc |
