@@ -24,7 +24,7 @@ class BadInput(Exception):
 
 # benches whose figures come from no netlist of the modulator
 NOT_NETLIST = {"model": "model", "sinc3": "RTL", "sinc3_reset": "RTL", "flow": "routed layout"}
-STRETCH_NOTE = re.compile(r"^stretch row (\w+)(, not measured)?: (.*)$")
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), ([^:]+): (.*)$")
 DIN = re.compile(r"(\w+?)_din_([-+]?[0-9.]+)")
 NO_BENCH = re.compile(r"^there is no \[\[bench\]\] named \w+ yet$")
 
@@ -176,7 +176,7 @@ def characteristics(report, values, config, pending, root=ROOT):
     for note in report["checks"]["spec"].get("notes", []):
         match = STRETCH_NOTE.match(note)
         if match:
-            stretch_notes[match[1]] = (match[2] is None, match[3])
+            stretch_notes[match[1]] = match[2].split(" on the ")[0]
     figures = report.get("figures", {})
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
     rows = []
@@ -189,9 +189,11 @@ def characteristics(report, values, config, pending, root=ROOT):
         if item is not None and item.get("status") not in ("pass", "fail"):
             raise BadInput(f"row {name}: status {item.get('status')!r}")
         found = values.get(name, [])
-        measured = bool(found) if item is None else bool(found) or item["status"] == "pass"
+        measured = bool(found)
         if item is not None and item["status"] == "pass" and not found:
             raise BadInput(f"row {name} passed with no value in the values table")
+        if item is None and (stretch_notes[name] == "not measured") == measured:
+            raise BadInput(f"stretch row {name} reads {stretch_notes[name]} with {len(found)} values")
         where, value = worst(row, found) if found else ("", "")
         figure = figures.get(f"spec.{name}")
         if found and figure is not None and not math.isclose(float(value), float(figure), rel_tol=1e-3, abs_tol=1e-9):
@@ -200,8 +202,8 @@ def characteristics(report, values, config, pending, root=ROOT):
             raise BadInput(f"row {name}: measured, with no figure in the report")
         key = f"{report['name']}:spec:{name}"
         is_pending = any(fnmatch.fnmatchcase(key, pattern) for pattern in pending)
-        if stretch:
-            status = "stretch, measured" if measured else "stretch, not measured"
+        if stretch and item is None:
+            status = f"stretch, {stretch_notes[name]}"
         elif item["status"] == "pass":
             status = "met"
         elif is_pending:

@@ -164,8 +164,8 @@ the run that made the table.
 The table in this revision comes from one ``signoff run`` of a copy of ``signoff/modulator.toml`` that keeps
 every row, the cells and OTA1's extracted netlist, and only the benches ota1_ol, ota2_ol, ota1_loop,
 ota2_loop, settle, noise, comparator, clockgen and bias (run ``partial``, on the cells and benches of commit
-fd0b6da, after ``make layout``). The benches psrr, mod_dc, sinc3 and sinc3_reset were left out for time, so
-their rows read ``not run``, and the faults were not planted. A whole sign-off report replaces it with::
+fd0b6da, after ``make layout``). It took 48.8 min of CPU on two cores. The benches psrr, mod_dc, sinc3 and
+sinc3_reset were left out for time, so their rows read ``not run``, and the faults were not planted. A whole sign-off report replaces it with::
 
     make datasheet REPORT=build/signoff/modulator/report.json RUN_NAME="make check" RUNS=build/signoff/modulator
 

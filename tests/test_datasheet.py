@@ -74,7 +74,8 @@ def test_status_of_met_failed_open_and_stretch_rows():
     assert rows["power"]["status"] == "failed"
     assert rows["sndr"]["status"] == "open"
     assert rows["psrr"]["status"] == "not run"
-    assert rows["noise"]["status"] == "stretch, measured"
+    assert rows["noise"]["status"] == "stretch, met"
+    assert rows["noise"]["worst"] == "12.25 uV"
     assert rows["spur"]["status"] == "stretch, not measured"
     assert rows["sndr"]["worst"] == ""
 
@@ -168,6 +169,14 @@ def test_worst_that_disagrees_with_the_report_fails(tmp_path):
     report["figures"]["spec.gain_least_first"] = 70.25
     (folder / "report.json").write_text(json.dumps(report))
     with pytest.raises(datasheet.BadInput, match="differs"):
+        rows_of(folder)
+
+
+def test_stretch_row_read_as_met_with_no_value_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    path = folder / "spec" / "values.csv"
+    path.write_text("\n".join(line for line in path.read_text().split("\n") if not line.startswith("noise,")))
+    with pytest.raises(datasheet.BadInput, match="noise"):
         rows_of(folder)
 
 
