@@ -258,8 +258,8 @@ fill and the third is the first full window.
 Open items
 ----------
 
-The following parts of the specification are not met yet, because they are not built. Their rows read
-``open`` in the table above.
+The following parts of the specification are not built yet. Their binding rows read ``open`` in the table
+above, and the stretch row ``supply_spur`` reads ``not measured``.
 
 .. list-table::
    :header-rows: 1
