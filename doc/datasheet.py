@@ -17,6 +17,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import loopgain  # noqa: E402
 
+sys.path.insert(0, ROOT)
+from model import loop, spectrum  # noqa: E402
+
 
 class BadInput(Exception):
     pass
@@ -349,6 +352,37 @@ def density_points(folder):
     return points
 
 
+def model_bench():
+    """benches/model.py, loaded by path, because its name is also that of the model package."""
+    import importlib.util
+    found = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+def model_spectrum(folder):
+    """(frequency, power in dBFS a bin, SNDR) of the model bench's tone run, made again from the parameters
+    that the bench wrote, and refused unless its SNDR is the one that the bench printed."""
+    path = os.path.join(folder, "parameters.json")
+    if not os.path.isfile(path):
+        raise BadInput(f"{path}: no such file")
+    try:
+        with open(path) as stream:
+            parameters = loop.Parameters(**json.load(stream)["parameters"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise BadInput(f"{path}: unreadable parameters ({error})") from None
+    bench = model_bench()
+    tone = spectrum.coherent_bin(bench.TONE, bench.COUNT, parameters.clock)
+    decisions = bench.tone_run(parameters, tone, seed=1).decisions[bench.LEAD:]
+    sndr = spectrum.sndr(decisions, tone, parameters.clock)
+    if abs(sndr - printed(folder, "sndr_db")) > 0.01:
+        raise BadInput(f"{folder}: the record gives {sndr:.3f} dB, the bench printed {printed(folder, 'sndr_db')}")
+    power = spectrum.power(decisions)
+    frequency = np.arange(len(power)) * parameters.clock / bench.COUNT
+    return frequency[1:], 10 * np.log10(power[1:] / 0.5 + 1e-30), sndr
+
+
 def pyplot_module():
     import matplotlib
     matplotlib.use("Agg")
@@ -405,8 +439,25 @@ def plot_density(points, title, path):
     pyplot.close(figure)
 
 
+def plot_spectra(spectra, title, path):
+    pyplot = pyplot_module()
+    figure, axis = pyplot.subplots(figsize=(6, 3.6))
+    for where, (frequency, level, sndr) in spectra.items():
+        axis.semilogx(frequency, level, linewidth=0.5, label=f"{where}, SNDR {sndr:.2f} dB")
+    axis.axvline(spectrum.BAND, color="grey", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("power a bin (dBFS)")
+    axis.set_ylim(-180, 0)
+    axis.legend(fontsize=8)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
 def plots(arguments):
-    loops, points, sources = {}, [], {"loop": [], "density": []}
+    loops, points, spectra, sources = {}, [], {}, {"loop": [], "density": [], "spectrum": []}
     for folder in arguments.folders:
         if not os.path.isdir(folder):
             raise BadInput(f"{folder}: no such folder")
@@ -414,11 +465,19 @@ def plots(arguments):
         for where, run in run_folders(folder, "ota1_loop").items():
             loops[where] = loop_curves(run)
             sources["loop"] += [name]
+        for where, run in run_folders(folder, "model").items():
+            spectra[where] = model_spectrum(run)
+            sources["spectrum"] += [name]
         found = density_points(folder)
         points += found
         sources["density"] += [name] if found else []
-    if not loops and not points:
-        raise BadInput(f"no ota1_loop or mod_dc runs in {', '.join(arguments.folders)}")
+    if not loops and not points and not spectra:
+        raise BadInput(f"no ota1_loop, mod_dc or model runs in {', '.join(arguments.folders)}")
+    if spectra:
+        title = "Model output spectrum, -6 dBFS near 1 kHz, Hann window, 2^16 points"
+        plot_spectra(spectra, title, os.path.join(arguments.out, "spectrum.png"))
+        for where, (_, _, sndr) in spectra.items():
+            print(f"model {where}: sndr {sndr:.3f} dB, from {', '.join(dict.fromkeys(sources['spectrum']))}")
     if loops:
         title = f"OTA1 differential loop, {', '.join(dict.fromkeys(sources['loop']))}"
         plot_loops(loops, title, os.path.join(arguments.out, "ota1_loop.png"))

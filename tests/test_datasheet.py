@@ -317,4 +317,50 @@ def test_run_without_din_fails(tmp_path):
 
 def test_plots_of_a_folder_with_no_runs_fail(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, "plots", str(tmp_path), "--out", str(tmp_path)], capture_output=True, text=True)
-    assert done.returncode != 0 and "no ota1_loop or mod_dc runs" in done.stderr
+    assert done.returncode != 0 and "no ota1_loop, mod_dc or model runs" in done.stderr
+
+
+def model_run(folder, sndr_db, parameters=None):
+    import dataclasses
+    from model import loop
+    os.makedirs(folder, exist_ok=True)
+    values = parameters if parameters is not None else dataclasses.asdict(loop.Parameters())
+    with open(os.path.join(folder, "parameters.json"), "w") as stream:
+        json.dump({"parameters": values, "notes": {}}, stream)
+    with open(os.path.join(folder, "command.log"), "w") as stream:
+        stream.write(f"a1 = 0.25\nsndr_db = {sndr_db}\n")
+    return str(folder)
+
+
+# the bench's own record of the ideal loop (1024 lead clocks, then 2^16); an SQNR near 85 dB is expected
+IDEAL_SNDR = 84.768
+
+
+def test_model_spectrum_of_the_ideal_loop(tmp_path):
+    frequency, level, sndr = datasheet.model_spectrum(model_run(tmp_path / "tt", IDEAL_SNDR))
+    assert 83 < sndr < 88
+    tone = np.argmax(level)
+    assert frequency[tone] == pytest.approx(976.6, abs=1)
+    # the -6 dBFS tone holds a quarter of a full-scale sine's power over its three bins
+    assert 10 * math.log10(np.sum(10 ** (level[tone - 1:tone + 2] / 10))) == pytest.approx(-6.02, abs=0.1)
+
+
+def test_model_spectrum_that_disagrees_with_the_bench_fails(tmp_path):
+    with pytest.raises(datasheet.BadInput):
+        datasheet.model_spectrum(model_run(tmp_path / "tt", IDEAL_SNDR + 0.5))
+
+
+def test_model_spectrum_without_parameters_fails(tmp_path):
+    folder = model_run(tmp_path / "tt", IDEAL_SNDR)
+    os.remove(os.path.join(folder, "parameters.json"))
+    with pytest.raises(datasheet.BadInput):
+        datasheet.model_spectrum(folder)
+
+
+@pytest.mark.parametrize("text", ["{", '{"parameters": {"gain": 1000}}', '{"notes": {}}'])
+def test_model_spectrum_with_garbled_parameters_fails(tmp_path, text):
+    folder = model_run(tmp_path / "tt", IDEAL_SNDR)
+    with open(os.path.join(folder, "parameters.json"), "w") as stream:
+        stream.write(text)
+    with pytest.raises(datasheet.BadInput):
+        datasheet.model_spectrum(folder)
