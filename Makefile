@@ -4,7 +4,7 @@ CONFIG := signoff/modulator.toml
 DIN ?= 0.3
 CORNER ?= tt
 
-.PHONY: check test layout signoff run ron pending crossings datasheet clean
+.PHONY: check test layout signoff run ron pending crossings datasheet psrr_sweep clean
 
 check: test pending layout signoff
 
@@ -54,17 +54,24 @@ crossings: layout
 
 REPORT ?= build/signoff/modulator/report.json
 RUN_NAME ?= make check
-RUNS ?= build/signoff/modulator
+RUNS ?= build/signoff/modulator build/datasheet/psrr_sweep
+# the psrr run folder of the worst mismatch sample, which the sweep runs again at other frequencies
+PSRR_RUN ?= build/signoff/modulator/spec/psrr/ss_cold_sample_20
 TABLE_CONFIG ?= $(CONFIG)
 PLOT_PYTHON ?= build/venv/bin/python
 
-# the table from a sign-off report, and the plots from the run folders of ota1_loop and mod_dc. The table is
+# the table from a sign-off report, and the plots from the run folders of ota1_loop, mod_dc and model and from
+# the psrr sweep. The table is
 # written aside first, so that a report it refuses leaves the committed one in place
 datasheet: $(PLOT_PYTHON)
 	@mkdir -p build/datasheet
 	$(PYTHON) doc/datasheet.py table $(REPORT) "$(RUN_NAME)" --config $(TABLE_CONFIG) > build/datasheet/characteristics.rst
 	mv build/datasheet/characteristics.rst doc/characteristics.rst
 	$(PLOT_PYTHON) doc/datasheet.py plots $(RUNS)
+
+psrr_sweep:
+	@mkdir -p build/datasheet/psrr_sweep
+	$(PYTHON) benches/psrr_sweep.py $(PSRR_RUN) build/datasheet/psrr_sweep
 
 build/venv/bin/python:
 	python3 -m venv build/venv

@@ -361,26 +361,51 @@ def model_bench():
     return module
 
 
-def model_spectrum(folder):
-    """(frequency, power in dBFS a bin, SNDR) of the model bench's tone run, made again from the parameters
-    that the bench wrote, and refused unless its SNDR is the one that the bench printed."""
+def model_parameters(folder):
     path = os.path.join(folder, "parameters.json")
     if not os.path.isfile(path):
         raise BadInput(f"{path}: no such file")
     try:
         with open(path) as stream:
-            parameters = loop.Parameters(**json.load(stream)["parameters"])
+            return loop.Parameters(**json.load(stream)["parameters"])
     except (ValueError, KeyError, TypeError) as error:
         raise BadInput(f"{path}: unreadable parameters ({error})") from None
-    bench = model_bench()
+
+
+def tone_record(bench, parameters, amplitude):
+    """The decisions of the model bench's tone run at another amplitude, the bench's own lead left out."""
     tone = spectrum.coherent_bin(bench.TONE, bench.COUNT, parameters.clock)
-    decisions = bench.tone_run(parameters, tone, seed=1).decisions[bench.LEAD:]
+    index = np.arange(-bench.LEAD, bench.COUNT)
+    inputs = amplitude * np.sin(2 * np.pi * tone * index / bench.COUNT)
+    return tone, loop.run(parameters, inputs, seed=1).decisions[bench.LEAD:]
+
+
+def model_spectrum(folder):
+    """(frequency, power in dBFS a bin, SNDR) of the model bench's tone run, made again from the parameters
+    that the bench wrote, and refused unless its SNDR is the one that the bench printed."""
+    parameters = model_parameters(folder)
+    bench = model_bench()
+    tone, decisions = tone_record(bench, parameters, bench.AMPLITUDE)
     sndr = spectrum.sndr(decisions, tone, parameters.clock)
     if abs(sndr - printed(folder, "sndr_db")) > 0.01:
         raise BadInput(f"{folder}: the record gives {sndr:.3f} dB, the bench printed {printed(folder, 'sndr_db')}")
     power = spectrum.power(decisions)
     frequency = np.arange(len(power)) * parameters.clock / bench.COUNT
     return frequency[1:], 10 * np.log10(power[1:] / 0.5 + 1e-30), sndr
+
+
+LEVELS_DBFS = (-100, -80, -60, -40, -20, -10, -6, -3, -2, -1)
+
+
+def model_levels(folder):
+    """[(input level in dBFS, SNDR)] of the model with the parameters of a model bench run."""
+    parameters = model_parameters(folder)
+    bench = model_bench()
+    found = []
+    for level in LEVELS_DBFS:
+        tone, decisions = tone_record(bench, parameters, 10 ** (level / 20))
+        found.append((level, spectrum.sndr(decisions, tone, parameters.clock)))
+    return found
 
 
 def pyplot_module():
@@ -456,8 +481,61 @@ def plot_spectra(spectra, title, path):
     pyplot.close(figure)
 
 
+def psrr_sweep(folder):
+    """(source line, [(frequency, PSRR in dB)]) from the psrr_sweep.txt that benches/psrr_sweep.py wrote."""
+    path = os.path.join(folder, "psrr_sweep.txt")
+    if not os.path.isfile(path):
+        raise BadInput(f"{path}: no such file")
+    with open(path) as stream:
+        lines = stream.read().splitlines()
+    if len(lines) < 4 or not lines[0].startswith("# ") or lines[1].split()[:2] != ["frequency_hz", "psrr_db"]:
+        raise BadInput(f"{path}: not a psrr sweep")
+    points = []
+    for line in lines[2:]:
+        fields = line.split()
+        try:
+            frequency, value = float(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise BadInput(f"{path}: unparsed line {line!r}") from None
+        if not (frequency > 0 and math.isfinite(value)):
+            raise BadInput(f"{path}: unparsed line {line!r}")
+        points.append((frequency, value))
+    return lines[0][2:], points
+
+
+def plot_sweep(points, title, path):
+    pyplot = pyplot_module()
+    figure, axis = pyplot.subplots(figsize=(6, 3.6))
+    axis.semilogx([frequency for frequency, _ in points], [value for _, value in points], "o-", markersize=3)
+    axis.axhline(40, color="red", linewidth=0.8)
+    axis.axvline(1e6, color="grey", linewidth=0.8)
+    axis.set_xlabel("ripple frequency (Hz)")
+    axis.set_ylabel("differential PSRR (dB)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def plot_levels(levels, title, path):
+    pyplot = pyplot_module()
+    figure, axis = pyplot.subplots(figsize=(6, 3.6))
+    for where, found in levels.items():
+        axis.plot([level for level, _ in found], [sndr for _, sndr in found], "o-", markersize=3, label=where)
+    axis.axhline(80, color="red", linewidth=0.8)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR in 10 kHz (dB)")
+    axis.legend(fontsize=8)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
 def plots(arguments):
-    loops, points, spectra, sources = {}, [], {}, {"loop": [], "density": [], "spectrum": []}
+    loops, points, spectra, sweep, sources = {}, [], {}, None, {"loop": [], "density": [], "spectrum": []}
     for folder in arguments.folders:
         if not os.path.isdir(folder):
             raise BadInput(f"{folder}: no such folder")
@@ -468,16 +546,28 @@ def plots(arguments):
         for where, run in run_folders(folder, "model").items():
             spectra[where] = model_spectrum(run)
             sources["spectrum"] += [name]
+        if os.path.isfile(os.path.join(folder, "psrr_sweep.txt")):
+            sweep = psrr_sweep(folder)
         found = density_points(folder)
         points += found
         sources["density"] += [name] if found else []
-    if not loops and not points and not spectra:
-        raise BadInput(f"no ota1_loop, mod_dc or model runs in {', '.join(arguments.folders)}")
+    if not loops and not points and not spectra and not sweep:
+        raise BadInput(f"no ota1_loop, mod_dc, model or psrr sweep runs in {', '.join(arguments.folders)}")
+    if sweep:
+        source, found = sweep
+        plot_sweep(found, "Integrator 1 held in p2, OTA1 extracted, one mismatch sample",
+                   os.path.join(arguments.out, "psrr_sweep.png"))
+        print(f"psrr sweep of {source}: " + ", ".join(f"{frequency:.4g} Hz {value:.2f} dB" for frequency, value in found))
     if spectra:
         title = "Model output spectrum, -6 dBFS near 1 kHz, Hann window, 2^16 points"
         plot_spectra(spectra, title, os.path.join(arguments.out, "spectrum.png"))
         for where, (_, _, sndr) in spectra.items():
             print(f"model {where}: sndr {sndr:.3f} dB, from {', '.join(dict.fromkeys(sources['spectrum']))}")
+        levels = {where: model_levels(run) for folder in arguments.folders
+                  for where, run in run_folders(folder, "model").items()}
+        plot_levels(levels, "Model SNDR against input level, tone near 1 kHz", os.path.join(arguments.out, "sndr_level.png"))
+        for where, found in levels.items():
+            print(f"model {where}: " + ", ".join(f"{level} dBFS {sndr:.2f} dB" for level, sndr in found))
     if loops:
         title = f"OTA1 differential loop, {', '.join(dict.fromkeys(sources['loop']))}"
         plot_loops(loops, title, os.path.join(arguments.out, "ota1_loop.png"))

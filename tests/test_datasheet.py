@@ -317,7 +317,7 @@ def test_run_without_din_fails(tmp_path):
 
 def test_plots_of_a_folder_with_no_runs_fail(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, "plots", str(tmp_path), "--out", str(tmp_path)], capture_output=True, text=True)
-    assert done.returncode != 0 and "no ota1_loop, mod_dc or model runs" in done.stderr
+    assert done.returncode != 0 and "no ota1_loop, mod_dc, model or psrr sweep runs" in done.stderr
 
 
 def model_run(folder, sndr_db, parameters=None):
@@ -364,3 +364,36 @@ def test_model_spectrum_with_garbled_parameters_fails(tmp_path, text):
         stream.write(text)
     with pytest.raises(datasheet.BadInput):
         datasheet.model_spectrum(folder)
+
+
+def test_model_levels_of_the_ideal_loop(tmp_path):
+    found = dict(datasheet.model_levels(model_run(tmp_path / "tt", IDEAL_SNDR)))
+    assert list(found) == list(datasheet.LEVELS_DBFS)
+    # a noise floor that the tone does not move: 20 dB more signal gives 20 dB more SNDR
+    assert found[-40] - found[-60] == pytest.approx(20, abs=3)
+    assert found[-20] - found[-40] == pytest.approx(20, abs=3)
+    assert 83 < found[-6] < 88
+
+
+def test_model_levels_without_parameters_fail(tmp_path):
+    with pytest.raises(datasheet.BadInput):
+        datasheet.model_levels(str(tmp_path))
+
+
+SWEEP = "# /runs/psrr/ss_cold_sample_20, bench psrr_db 47.5\nfrequency_hz psrr_db signal_gain supply_gain\n"
+
+
+def test_psrr_sweep_reads_each_point(tmp_path):
+    (tmp_path / "psrr_sweep.txt").write_text(SWEEP + "1e5 70.5 0.25 7e-5\n1e6 47.4 0.25 0.001\n")
+    source, points = datasheet.psrr_sweep(str(tmp_path))
+    assert source.endswith("ss_cold_sample_20, bench psrr_db 47.5")
+    assert points == [(1e5, 70.5), (1e6, 47.4)]
+
+
+@pytest.mark.parametrize("text", ["", SWEEP, SWEEP + "1e6 abc 0.25 0.001\n1e5 70 1 1\n",
+                                  "frequency_hz psrr_db\n1e6 47 1 1\n1e5 70 1 1\n1e4 80 1 1\n"])
+def test_psrr_sweep_missing_or_garbled_fails(tmp_path, text):
+    if text:
+        (tmp_path / "psrr_sweep.txt").write_text(text)
+    with pytest.raises(datasheet.BadInput):
+        datasheet.psrr_sweep(str(tmp_path))
