@@ -16,6 +16,8 @@ NAMES = ["v(x1p)", "v(x1n)", "v(vsupply)", "v(vrp_src)", "v(vrn_src)"]
 TREF = 4.25e-6
 SETTLE = 0.5e-6
 MINIMUM_WINDOW = 2e-6
+# the table is written with nine digits, so the run goes on past the supply window
+OVERRUN = 0.1e-6
 TIMEOUT = 1800
 FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error")
 
@@ -50,7 +52,7 @@ def deck(text, frequency):
     step = min(5e-9, 1 / frequency / 50)
     text = replace_once(text, r"fripple=1meg\b", f"fripple={frequency:.9g}")
     text = replace_once(text, r"tref=4\.25u tvdd=7\.25u", f"tref={TREF:.9g} tvdd={tvdd:.12g}")
-    text = replace_once(text, r"(?m)^tran 2n 9\.75u 0 5n uic$", f"tran 2n {stop:.12g} 0 {step:.6g} uic")
+    text = replace_once(text, r"(?m)^tran 2n 9\.75u 0 5n uic$", f"tran 2n {stop + OVERRUN:.12g} 0 {step:.6g} uic")
     return text
 
 
@@ -81,11 +83,28 @@ def printed_psrr(folder):
     return float(found[0])
 
 
-def simulate(work, text, frequency):
+def start_file_folder(run):
+    """The folder of the .spiceinit that the sign-off run wrote for its decks (kit models and options), which
+    lies beside spec/ in the run's tree."""
+    folder = os.path.abspath(run)
+    while os.path.basename(folder) != "spec":
+        parent = os.path.dirname(folder)
+        if parent == folder:
+            raise BadSweep(f"{run} is not inside the spec/ folder of a sign-off run")
+        folder = parent
+    found = os.path.join(os.path.dirname(folder), "spice")
+    if not os.path.isfile(os.path.join(found, ".spiceinit")):
+        raise BadSweep(f"{found}/.spiceinit: no such file")
+    return found
+
+
+def simulate(work, text, frequency, start_files):
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "psrr.sp"), "w") as stream:
         stream.write(deck(text, frequency))
-    done = subprocess.run(["ngspice", "-b", "psrr.sp"], cwd=work, capture_output=True, text=True, timeout=TIMEOUT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=start_files)
+    done = subprocess.run(["ngspice", "-b", "psrr.sp"], cwd=work, capture_output=True, text=True, timeout=TIMEOUT,
+                          env=environment)
     log = done.stdout + done.stderr
     with open(os.path.join(work, "psrr.log"), "w") as stream:
         stream.write(log)
@@ -106,11 +125,12 @@ def main(run, out):
     # the deck includes its header and cells by names relative to the run folder
     text = re.sub(r"(?m)^\.include (?!/)(\S+)$", lambda match: f".include {os.path.abspath(os.path.join(run, match[1]))}", text)
     bench = printed_psrr(run)
+    start_files = start_file_folder(run)
 
     rows = []
     for frequency in FREQUENCIES:
         work = os.path.join(out, f"f_{frequency:.6g}")
-        rows.append((frequency, *rejection(simulate(work, text, frequency), frequency)))
+        rows.append((frequency, *rejection(simulate(work, text, frequency, start_files), frequency)))
         print(f"{frequency:.6g} Hz: psrr {rows[-1][1]:.3f} dB", flush=True)
 
     at_1mhz = [row[1] for row in rows if row[0] == 1e6]

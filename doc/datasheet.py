@@ -216,8 +216,10 @@ def characteristics(report, values, config, pending, root=ROOT):
         rows.append({"name": name, "about": row.get("about", ""), "limit": limit_text(row),
                      "worst": f"{value} {row['unit']}" if value and row.get("unit") else value, "where": where,
                      "source": source(row, benches, config, root) if measured else "", "status": status})
+    configured = {row["name"] for row in config.get("spec", [])}
     for name in items:
-        if name not in {row["name"] for row in config.get("spec", [])}:
+        # pending/ROW judges the list of open items against ROW, not the circuit
+        if name not in configured and not (name.startswith("pending/") and name[len("pending/"):] in configured):
             raise BadInput(f"the report has a row {name} that the configuration lacks")
     return rows
 

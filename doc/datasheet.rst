@@ -161,53 +161,20 @@ the run that made the table.
 
 .. include:: characteristics.rst
 
-The table in this revision comes from one ``signoff run`` of a copy of ``signoff/modulator.toml`` that keeps
-every row, the cells and OTA1's extracted netlist, and only the benches ota1_ol, ota2_ol, ota1_loop,
-ota2_loop, settle, noise, comparator, clockgen and bias (run ``partial``, on the cells and benches of commit
-fd0b6da, after ``make layout``). It took 48.8 min of CPU on two cores. The benches psrr, mod_dc, sinc3 and
-sinc3_reset were left out for time, so their rows read ``not run``, and the faults were not planted. A whole sign-off report replaces it with::
+The table in this revision comes from the sign-off in one run of ``.ci/run`` on a clean clone of commit
+f0548bc, with an empty HOME, and was written with::
 
-    make datasheet REPORT=build/signoff/modulator/report.json RUN_NAME="make check" RUNS=build/signoff/modulator
+    make datasheet REPORT=build/signoff/modulator/report.json RUN_NAME="make check on a clean clone of commit f0548bc"
 
 Density against DC input
 ------------------------
 
-The tracking row (``tracking_tt``) holds the density at u = -0.75, 0 and +0.75 at the typical corner. Each
-point below is one run of the modulator bench, 320 clock cycles long with the density taken over cycles 64 to
-319, with OTA1 extracted and every other block a schematic, on the cells and benches of commit fd0b6da::
-
-    signoff sim signoff/modulator.toml mod_dc --corner tt --at din=0.75,-0.75 -j 1 --out build/datasheet/mod_dc_ends
-    signoff sim signoff/modulator.toml mod_dc --corner tt --at din=0 -j 1 --out build/datasheet/mod_dc_zero
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - u
-     - Density
-     - Error
-     - Start-up
-     - Power
-   * - -0.75
-     - -0.75
-     - 0
-     - 3.829 us
-     - 0.448 mW
-   * - 0
-     - 0
-     - 0
-     - 3.829 us
-     - 0.456 mW
-   * - +0.75
-     - +0.75
-     - 0
-     - 3.634 us
-     - 0.448 mW
-
-Over 256 cycles the density moves in steps of 1/128, and each of the three inputs falls on such a step. The
-two runs of ``mod_dc_ends`` took 38.0 min of CPU together and ``mod_dc_zero`` took 19.4 min. The three runs
-meet the limit of ``tracking_tt``, which reads ``not run`` in the table above because mod_dc was not part of
-that run. The ``density`` row holds u = +-0.5 at every corner, and these runs do not replace it.
+The density rows hold u = +-0.5 at every corner and u = -0.75, 0 and +0.75 at the typical corner. Each run is
+320 clock cycles of the whole modulator on transistors from the supply ramp, with the density taken over
+cycles 64 to 319, OTA1 extracted and every other block a schematic. Over 256 cycles the density moves in
+steps of 1/128, and each of these inputs falls on such a step. In the run above every one of the eleven runs
+read its input exactly (error 0), the longest start-up was 6.37 us (ss_cold, u = +0.5) and the power at tt was
+0.4523 mW (u = +0.5).
 
 Plots
 -----
@@ -258,8 +225,9 @@ fill and the third is the first full window.
 Open items
 ----------
 
-The following parts of the specification are not built yet. Their binding rows read ``open`` in the table
-above, and the stretch row ``supply_spur`` reads ``not measured``.
+Every row is met in the run above, except the stretch row ``supply_spur``, which gates nothing. Two items
+remain open. The first is on the list of open items and lies outside the corners, and the second is that
+stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -267,19 +235,13 @@ above, and the stretch row ``supply_spur`` reads ``not measured``.
 
    * - Item
      - State
-   * - SNDR, model agreement, supply spur
-     - The Python model has only the ideal loop, with no finite gain, settling, noise or supply coupling, so
-       the rows ``sndr``, ``model_agreement`` and ``supply_spur`` are not measured.
-   * - Decimator flow
-     - The OpenROAD flow script for the decimator is not built, so its slack, derate and routing rows are
-       not measured. The RTL passes its own bench and reset test.
-   * - Second circuit fault
-     - The planted fault that must move a figure of the model is not built.
    * - Bias at ff and 85 C
-     - At ff, 85 C and 1.08 V, outside the corners, the bias cell's cascodes leave saturation by about
-       120 mV (:doc:`crossings`).
-   * - Spectrum plots
-     - The datasheet has no output spectrum, because that comes from the model.
+     - At ff, 85 C and 1.08 V, and at ff, 85 C and 1.32 V with worst-case passives, the bias cell's cascodes
+       leave saturation by about 120 mV (:doc:`crossings`).
+   * - Supply spur (stretch)
+     - The model's spur from 20 mV of ripple at fs - 2 kHz reads -72.35 dBFS at ss_cold against -80 dBFS,
+       because the worst of the model bench's three mismatch samples rejects the rail by 42.8 dB at 2.558 MHz
+       (:doc:`model`).
 
 Related documents
 -----------------
@@ -289,4 +251,5 @@ Related documents
 * :doc:`layout` describes the OTA1 layout and its extraction.
 * :doc:`noise` breaks the noise estimate down by contributor.
 * :doc:`crossings` gives the block benches at the crossings of the ranges.
-* :doc:`simulation_cost` records the CPU time of the modulator transient.
+* :doc:`simulation_cost` records the CPU time of the modulator transient and of CI.
+* :doc:`model` gives the model's equations and parameters, and :doc:`model_agreement` the agree bench.

@@ -64,29 +64,50 @@ carry (offset, charge injection, capacitor mismatch).
 
 Results
 -------
-One run was made, at tt on the schematic cells with OTA1 extracted (``signoff sim signoff/modulator.toml
-agree --corner tt -j 1 --out build/agree/tt``, bench script of commit 518bd05):
+The figures below are from the sign-off in one run of ``.ci/run`` on a clean clone of commit f0548bc (run
+folder ``build/signoff/modulator/spec/agree/CORNER``), with OTA1 extracted and every other block a
+schematic, and the model's parameters measured by the same bench at each corner.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
-   * - x1_start, x2_start
-     - 0.056269, 0.047332
-   * - density_transistor
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - x1_start
+     - 0.056269
+     - 0.054822
+     - 0.054897
+     - 0.055450
+   * - x2_start
+     - 0.047332
+     - 0.096522
+     - 0.028571
+     - 0.033367
+   * - density_transistor, density_model
      - 0.296875
-   * - density_model
      - 0.296875
-   * - density_diff
-     - 0 (at most 0.02)
+     - 0.296875
+     - 0.296875
+   * - density_diff (at most 0.02)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - decisions_differ
+     - 76
+     - 54
+     - 62
+     - 42
 
-The run's table was read again with the final bench script, which gives the same figures and
-decisions_differ = 0, so the model and the transistors decide alike in every counted cycle. Read at the
-start of every counted cycle in the same way, the transistor states stay within 0.0002 (x1) and 0.004 (x2)
-of the model's, although the model's x2 passes within 0.0007 of zero. That reading was made once outside the
-bench.
+The densities agree at every corner, although the two decide differently in 42 to 76 of the 256 cycles. At
++0.3 the loop repeats a short pattern, and a small difference in the states moves the cycles at which x2
+crosses zero without changing how many cycles decide +1. With the ideal loop in place of the measured
+parameters, an earlier run at tt (bench script of commit 518bd05) decided alike in every cycle, so at tt the model with its measured parameters follows the transistors'
+states less closely than the ideal loop does. Which parameter moves it was not run down. That run's transistor states stayed within 0.0002 (x1) and 0.004 (x2) of the ideal model's in every
+counted cycle, in a reading made once outside the bench.
 
-The other corners (ss_cold, ss_hot, ff_cold) were not run, so the row stays open. At ss_cold, mod_dc's
-deck parts from its tighter reference during start-up, so agreement there should not be assumed from tt.
-The model is the ideal loop, with no finite gain, settling, noise or supply coupling.
+Each agree run took 1130 s to 1205 s of ngspice analysis time, about as much as a mod_dc run
+(:doc:`simulation_cost`).

@@ -266,6 +266,35 @@ at din = 0.3 and keeps five vectors. Its run at tt (``build/agree/tt``, OTA1 ext
 and took 1152 s, with 167373 accepted and 67667 rejected points, and the figures of ``reduced_tt`` above. The
 two decks differ only in din and in the vectors they keep, so the 2 % between them comes from the input.
 
+CI time
+-------
+One run of ``.ci/run`` on a clean clone of commit f0548bc with an empty HOME took 66.8 minutes of wall time on
+8 cores and 27178 s of CPU (user time of the whole command, package installation included). The sign-off of
+the modulator spent 3552 s of wall time on its rows and 424 s on its three planted faults. The fifteen
+transistor runs of the whole modulator dominate it. ngspice's own analysis time for each was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - analysis time of each
+   * - mod_dc, din = +-0.5 at every corner and -0.75, 0, +0.75 at tt
+     - 11
+     - 1137 s to 1250 s
+   * - agree, din = 0.3 at every corner
+     - 4
+     - 1130 s to 1205 s
+
+Together they take about 17900 s of CPU, which is 37 minutes on 8 cores if they packed perfectly, so CI
+cannot reach the specification's 30 minutes with these runs at their present cost. Their cost was attacked
+three times, each recorded under Settings tried: looser tolerances and trtol (every run stopped with
+"timestep too small" at a phase edge), a 20 ns maximum step (which stopped with trtol = 20 and alone removed
+6 % of the points), and another matrix solver, integration method, gmin or pivrel (which stopped, or ran
+through and saved at most 4 %). None cut the points a cycle by the factor of three that was needed. Merging the
+extracted OTA1's parallel fingers halved the cost (see The extracted OTA1), and is the only cut kept. Each run
+is already as long as its rows need (64 cycles to settle and 256 counted), and each locked row needs its runs.
+
 Not run
 -------
 The landed deck was not run at ss_cold, because it solves the same points as the current deck. No tighter

@@ -397,3 +397,15 @@ def test_psrr_sweep_missing_or_garbled_fails(tmp_path, text):
         (tmp_path / "psrr_sweep.txt").write_text(text)
     with pytest.raises(datasheet.BadInput):
         datasheet.psrr_sweep(str(tmp_path))
+
+
+def test_pending_item_of_a_configured_row_is_no_row(tmp_path):
+    folder = copy_case(tmp_path)
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "pending/vcmi", "status": "fail", "text": "remove the row"})
+    (folder / "report.json").write_text(json.dumps(report))
+    assert rows_of(folder) == rows_of()
+    report["checks"]["spec"]["items"][-1]["name"] = "pending/nosuchrow"
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(datasheet.BadInput, match="nosuchrow"):
+        rows_of(folder)

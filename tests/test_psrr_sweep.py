@@ -38,7 +38,7 @@ def test_windows_hold_whole_periods(frequency):
 def test_deck_moves_the_tone_and_the_run():
     text = psrr_sweep.deck(DECK, 100e3)
     assert "fripple=100000 " in text and "tvdd=3.425e-05 " in text
-    assert "tran 2n 5.475e-05 0 5e-09 uic" in text
+    assert "tran 2n 5.485e-05 0 5e-09 uic" in text
     assert "1meg" not in text
     # 50 points a period at 10 MHz
     assert "0 2e-09 uic" in psrr_sweep.deck(DECK, 10e6)
@@ -95,3 +95,15 @@ def test_printed_psrr_reads_the_figure(tmp_path):
 def test_run_folder_without_a_deck_fails(tmp_path):
     with pytest.raises(psrr_sweep.BadSweep):
         psrr_sweep.main(str(tmp_path), str(tmp_path / "out"))
+
+
+def test_start_file_folder_lies_beside_spec(tmp_path):
+    run = tmp_path / "modulator" / "spec" / "psrr" / "ss_cold_sample_20"
+    run.mkdir(parents=True)
+    with pytest.raises(psrr_sweep.BadSweep):
+        psrr_sweep.start_file_folder(str(run))
+    (tmp_path / "modulator" / "spice").mkdir()
+    (tmp_path / "modulator" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    assert psrr_sweep.start_file_folder(str(run)) == str(tmp_path / "modulator" / "spice")
+    with pytest.raises(psrr_sweep.BadSweep):
+        psrr_sweep.start_file_folder(str(tmp_path))

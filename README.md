@@ -45,28 +45,27 @@ R = 128, 22-bit unsigned words at 20 kHz); `doc/decimator.rst` gives its ports, 
 ## Results
 
 OTA1 is drawn (`layout/ota1.py`) and every modulator bench that contains it simulates its extracted netlist
-(capacitance only); the other blocks are schematics with wire-load estimates. The figures are the worst over
-the locked corners (tt; ss at 1.08 V and -40 C or 85 C; ff at 1.32 V and -40 C), from one run of
-`make check` on a clean clone (`signoff run signoff/modulator.toml` and `signoff run signoff/ota1.toml`),
-made before the last changes to mod_dc and to the planted circuit fault, which change no other bench. The mod_dc
-rows come from single runs of the final deck, as described under Use.
-The rows and their limits are the specification's. "E" marks a figure with OTA1 extracted.
+(capacitance only), and the other blocks are schematics with wire-load estimates. The figures are the worst
+over the locked corners (tt, ss at 1.08 V and -40 C or 85 C, ff at 1.32 V and -40 C), from one run of
+`.ci/run` (which runs `make check`) on a clean clone of commit f0548bc, with an empty HOME. Later commits
+change no cell, bench deck or model. The rows and their limits are the specification's. "E" marks a figure
+with OTA1 extracted, and "M" a figure of the Python model.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| OTA1 differential PSRR at 1 MHz, worst of 30 mismatch samples | at least 40 dB | 47.50 dB | ss_cold, sample 20 | met, E, all 120 samples measured |
-| OTA1 phase margin, worst unity crossing of both phases | at least 60 deg | 77.05 deg | ff_cold, p1 | met, E |
-| OTA1 step settling to 0.1 % | at most 100 ns | 82.92 ns | ss_cold | met, E |
-| OTA1 DC gain | at least 60 dB | 66.26 dB | ss_hot | met, E |
+| OTA1 differential PSRR at 1 MHz, worst of 30 mismatch samples | at least 40 dB | 47.84 dB | ss_cold, sample 20 | met, E, all 120 samples measured |
+| OTA1 phase margin, worst unity crossing of both phases | at least 60 deg | 79.30 deg | ff_cold, p1 | met, E |
+| OTA1 step settling to 0.1 % | at most 100 ns | 83.61 ns | ss_cold | met, E |
+| OTA1 DC gain | at least 60 dB | 66.25 dB | ss_hot | met, E |
 | OTA2 DC gain | at least 60 dB | 65.75 dB | ss_hot | met |
-| OTA1 common-mode loop margin (CMFB and local loop) | at least 45 deg | 63.92 deg | ff_cold, local loop, p1 | met, E |
+| OTA1 common-mode loop margin (CMFB and local loop) | at least 45 deg | 64.14 deg | ff_cold, local loop, p1 | met, E |
 | OTA2 phase margin | at least 45 deg | 93.07 deg | ff_cold, p2 | met |
-| OTA2 common-mode loop margin | at least 45 deg | 58.29 deg | ff_cold, local loop, p1 | met |
-| density error at +-0.5 of full scale, 256 cycles | at most 0.04 | 0 | tt +0.5, ss_cold +-0.5, ss_hot -0.5, ff_cold +0.5 | met, E, single runs (see below) |
-| density error at -0.75, 0 and +0.75, tt | at most 0.04 | not run on the final deck | tt | see below |
-| start-up | at most 20 us | 6.17 us | ss_cold, din = +0.5 | met, E, single runs |
-| power at tt | at most 0.6 mW | 0.452 mW | tt, din = +0.5 | met, E |
-| in-band noise, an estimate from .noise (stretch) | at most 15 uV | 10.35 uV | ss_hot | met (stretch), E |
+| OTA2 common-mode loop margin | at least 45 deg | 58.28 deg | ff_cold, local loop, p1 | met |
+| density error at +-0.5 of full scale, 256 cycles | at most 0.04 | 0 | every corner, both signs | met, E |
+| density error at -0.75, 0 and +0.75, tt | at most 0.04 | 0 | tt | met, E |
+| start-up | at most 20 us | 6.37 us | ss_cold, din = +0.5 | met, E |
+| power at tt | at most 0.6 mW | 0.4523 mW | tt, din = +0.5 | met, E |
+| in-band noise, an estimate from .noise (stretch) | at most 15 uV | 10.39 uV | ss_hot | met (stretch), E |
 | comparator decides +-1 mV after full scale of the other sign | all four decisions | all four | every corner | met |
 | comparator delay, clock to q, 1 mV decisions | at most 20 ns | 1.899 ns | ss_cold | met |
 | clock generator non-overlap gap, every edge | at least 2 ns | 3.046 ns | ff_cold | met |
@@ -75,28 +74,39 @@ The rows and their limits are the specification's. "E" marks a figure with OTA1 
 | bias supply current with the bench current, tt | at most 50 uA | 24.58 uA | tt | met |
 | cascode headroom (Vds - Vdsat) of the bias cell and both OTAs, held in p1 | at least 0 mV | 5.39 mV | ss_hot, bias reference cascode | met, E |
 | vcmi, held in p1 (stretch) | 0.68 to 0.72 V | 0.69986 V | tt | met (stretch), E |
-| SNDR at -6 dBFS and 1 kHz, model | at least 80 dB | 82.58 dB | tt | met, E, single runs of the model bench at every corner |
-| supply spur from 20 mV at fs - 2 kHz, model (stretch) | at most -80 dBFS | -72.35 dBFS | ss_cold | missed (stretch), E, single runs |
-| sinc3 self-checking bench, failed comparisons | 0 | 0 | tt (logic) | met |
-| sinc3 reset test, unknown outputs | 0 | 0 | tt (logic) | met |
+| SNDR at -6 dBFS and 1 kHz, 10 kHz band | at least 80 dB | 82.58 dB | tt | met, M with parameters from E |
+| model against transistors, density at +0.3 of full scale over cycles 64 to 319 | at most 0.02 | 0 | every corner | met, M and E |
+| supply spur from 20 mV at fs - 2 kHz (stretch) | at most -80 dBFS | -72.35 dBFS | ss_cold | missed (stretch), M with parameters from E |
+| sinc3 self-checking bench, failed comparisons | 0 | 0 | RTL | met |
+| sinc3 reset test, unknown outputs | 0 | 0 | RTL | met |
 | sinc3 flow: setup slack, slow library, 5 % derate | at least 0 | 381.86 ns | slow | met |
 | sinc3 flow: hold slack, fast library, 5 % derate | at least 0 | 0.104 ns | fast | met |
 | sinc3 flow: derate in the timing | at least 5 % | 5 % | both | met |
-| sinc3 flow: detailed route violations | 0 | 0 | | met |
-| model agreement, density at +0.3 of full scale over cycles 64 to 319 | at most 0.02 | 0 | tt, ideal model | open, E, other corners not run (`doc/model_agreement.rst`) |
+| sinc3 flow: detailed route violations | 0 | 0 | routed block | met |
 
-OTA1 alone (`signoff run signoff/ota1.toml`): DRC has no violation, LVS matches (64 devices, 15 ports), and the
-ota1_alone row (DC gain of the extracted OTA1 in its open-loop deck, at least 60 dB) reads 66.26 dB worst (ss_hot). The
-planted layout fault, `tests/faults/layout_cc_first_stage.patch`, is refused by the layout-against-schematic match that `make layout` runs. `doc/layout.rst`
-describes the layout, `doc/noise.rst` the noise estimate by contributor, `doc/simulation_cost.rst` the CPU
-time of mod_dc and agree, `doc/model_agreement.rst` the agree bench and its run at tt, and `doc/design_review.rst` and `doc/failures.rst` the faults found and their fixes.
+The sign-off planted its three faults in copies of the project and each made its row fail:
+`tests/faults/input_pair_minimum_length.patch` (OTA1's input pair at the kit's minimum length) fails ota1_gain,
+`tests/faults/sampling_capacitor_unit.patch` (sc1's sampling capacitors at sc2's smaller unit) fails the
+model's sndr row, and `tests/faults/integrator_too_narrow.patch` (the decimator's third integrator a bit
+short) fails sinc3_bench.
+
+OTA1 alone (`signoff run signoff/ota1.toml`, in the same run): DRC has no violation, LVS matches (64 devices,
+15 ports), and the ota1_alone row (DC gain of the extracted OTA1 in its open-loop deck, at least 60 dB) reads
+66.26 dB worst (ss_hot). The planted layout fault, `tests/faults/layout_cc_first_stage.patch`, is refused by
+the layout-against-schematic match that `make layout` runs.
+
+`doc/datasheet.rst` is the datasheet. `doc/layout.rst` describes the layout, `doc/noise.rst` the noise
+estimate by contributor, `doc/model.rst` the model, `doc/model_agreement.rst` the agree bench,
+`doc/decimator.rst` the decimator and its flow, `doc/simulation_cost.rst` the CPU time of the transistor
+runs and of CI, and `doc/design_review.rst` and `doc/failures.rst` the faults found and their fixes.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, Magic,
 Netgen, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts (found through `FLOW_HOME`), KLayout's
-Python module and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list of open items in
-`signoff/pending`.
+Python module and the IHP SG13G2 kit under `PDK_ROOT`. The model's test compares it with pydsm, which
+`.ci/run` installs. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that
+every failing item is on the list of open items in `signoff/pending`.
 
 Run the modulator at the typical corner on a DC input and print its density (`din` is the input as a share
 of full scale):
@@ -108,25 +118,19 @@ Run the tests, which are the project's own measurement tests, the OTA1 layout wi
 
     make check
 
-The mod_dc figures above come from single `signoff sim signoff/modulator.toml mod_dc` runs of the final deck
-(tt +0.5, ss_cold +-0.5, ss_hot -0.5, ff_cold +0.5), not from a whole `make check`. The last whole
-`make check` on a clean clone, before the supply decoupling of mod_dc and its longer time-out, took 71 minutes on
-8 cores and gave no mod_dc figure, because every run passed the 40-minute time-out of that time. With OTA1
-extracted each of the eleven 320-cycle runs of mod_dc takes about 37 minutes of CPU, so a whole `make check`
-is expected to take about 105 to 115 minutes. The agree bench adds four runs of the same deck, one a corner, which
-lengthen it further; that estimate does not include them. This is more than the 30 minutes that the specification aims
-at; `doc/simulation_cost.rst` records the settings tried. The sign-off also plants one circuit fault,
-`tests/faults/input_pair_minimum_length.patch` (OTA1's input pair at the kit's minimum length, drawn and
-netlisted), in a copy of the project, and the ota1_gain row must fail
-with it. A second circuit fault, `tests/faults/sampling_capacitor_unit.patch` (sc1's sampling capacitors at
-sc2's smaller unit), must fail the model's sndr row. `doc/model.rst` describes the model and its figures.
+The whole `make check` (tests, layout and both sign-offs) took 66.8 minutes of wall time on 8 cores in the run
+above, including the package installation of `.ci/run`, and 7.5 hours of CPU. Fifteen 320-cycle transistor
+runs of the whole modulator (eleven of mod_dc, four of agree) take about 20 CPU-minutes each and dominate
+it. This is more than the 30 minutes that the specification aims at, and `doc/simulation_cost.rst` records
+the settings tried.
 
 `make layout` writes `build/layout/ota1.gds` and measures it. `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges (`crossings/crossings.toml`), outside the sign-off.
 `make ron` prints the switch on-resistances at ss_cold.
 `make datasheet` writes the characteristics table of `doc/datasheet.rst` from a sign-off report (`REPORT`,
-named `RUN_NAME`) and its plots from run folders (`RUNS`); the plots need matplotlib, which the target installs
-in `build/venv`.
+named `RUN_NAME`) and its plots from run folders (`RUNS`). The plots need matplotlib, which the target
+installs in `build/venv`. `make psrr_sweep` runs the psrr deck of the worst mismatch sample of a sign-off run
+(`PSRR_RUN`) again from 100 kHz to 10 MHz for the datasheet's PSRR plot.
 
 ## Layout of the project
 
