@@ -69,9 +69,9 @@ points of the same schematics.
      - The agreement run counts start-up cycles.
      - serious
      - mod_dc and agree run 320 cycles from the supply ramp and count cycles 64 to 319. agree starts the model
-       from the integrator states that the transistors reach at the start of cycle 64, and reads
-       density_diff = 0 at tt with the ideal model. The other corners are not run yet.
-     - model_agreement (pending)
+       from the integrator states that the transistors reach at the start of cycle 64, with the block
+       parameters that the bench measures at its corner. density_diff reads 0 at every corner.
+     - model_agreement
    * - R9
      - Quantisation noise low in the budget.
      - moderate
@@ -80,8 +80,9 @@ points of the same schematics.
    * - R10
      - The sinc3 output wraps at positive full scale.
      - moderate
-     - The decimator takes the bitstream as 0 and 1 and gives a 22-bit unsigned output; not built yet.
-     - sinc3_bench (pending)
+     - The decimator takes the bitstream as 0 and 1 and gives a 22-bit unsigned output, with every stage 22
+       bits wide, so full scale reads 2^21.
+     - sinc3_bench
    * - S1
      - The local common-mode loop of each OTA had no stability figure, and could ring at 30 degrees.
      - serious
@@ -94,7 +95,7 @@ points of the same schematics.
      - serious
      - vcmi comes from an rppd divider between vrefp and vcm (vcm + (vrefp - vcm)/3), a resistor ratio; it is
        0.700 V at every corner.
-     - density and startup at every corner; the crossing runs are not run yet
+     - density and startup at every corner, and the crossing runs (:doc:`crossings`)
    * - S3
      - The model's supply spur, taken from matched halves, has no mismatch in it and would pass a sample
        that misses the PSRR row by 10 dB.
