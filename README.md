@@ -139,10 +139,11 @@ installs in `build/venv`. `make psrr_sweep` runs the psrr deck of the worst mism
 | `cells/` | the blocks as SPICE subcircuits |
 | `layout/` | the OTA1 layout script, its plot, the rule measurement, and the merge of the extracted netlist's parallel fingers (`reduce.py`, `magic.toml`) |
 | `rtl/` | the sinc3 decimator |
+| `flow/` | the OpenROAD flow script of the decimator (`run.py`), its settings, constraints and timing report |
 | `tb/` | the decimator's self-checking testbench and its Icarus reset test, with the command that runs them |
 | `model/` | the Python model: the ideal loop, the loop with the circuit's limits (`loop.py`), its spectrum and SNDR, and the model's own sinc3 |
 | `crossings/` | the corners at the crossings of the ranges, for `make crossings` |
-| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, the whole-modulator circuit `modulator_dc.inc` that mod_dc and agree share, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`, `agree.py`, and `model_blocks.py` with the model's command bench `model.py`), and `gate_loads.py`, which writes the gate loads of the clock generator and comparator benches from the cells |
+| `benches/` | ngspice testbenches, the shared held-phase circuit `held.inc`, the whole-modulator circuit `modulator_dc.inc` that mod_dc and agree share, and the Python measurement code they use (`waves.py`, `loopgain.py`, `loop.py`, `held.py`, `noise.py`, `agree.py`, `model_blocks.py` with the model's command bench `model.py`, and `psrr_sweep.py` for the datasheet), and `gate_loads.py`, which writes the gate loads of the clock generator and comparator benches from the cells |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs) and planted faults (`tests/faults/`) |
 | `doc/` | the datasheet with its table and plots (`datasheet.py`), the design review table, the notes on design failures, the layout, the noise estimate, the crossings, the decimator, the model, the model agreement and the simulation cost of mod_dc and agree |
