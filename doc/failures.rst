@@ -97,7 +97,7 @@ comparator decisions in the bench now alternate and end so that x1 is held near 
 the old AC bench. The lower figure away from mid-scale is not a row and is not measured by CI.
 
 Held-phase operating points by retry
--------------------------------------
+------------------------------------
 The held-phase decks searched their operating point by gmin and source stepping, and a failed run was tried
 again with another shunt or gmin, so different corners and samples were measured by different circuits. Each
 held deck now follows a transient from the supply ramp with the real clock into its held phase (sixteen cycles
