@@ -269,7 +269,8 @@ two decks differ only in din and in the vectors they keep, so the 2 % between th
 CI time
 -------
 One run of ``.ci/run`` on a clean clone of commit f0548bc with an empty HOME took 66.8 minutes of wall time on
-8 cores and 27178 s of CPU (user time of the whole command, package installation included). The sign-off of
+8 cores and 27178 s of CPU (user time of the whole command, package installation included). A second run on
+commit 8be6c97 took 67.6 minutes and 27572 s. The sign-off of
 the modulator spent 3552 s of wall time on its rows and 424 s on its three planted faults. The fifteen
 transistor runs of the whole modulator dominate it. ngspice's own analysis time for each was:
 

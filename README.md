@@ -47,8 +47,9 @@ R = 128, 22-bit unsigned words at 20 kHz); `doc/decimator.rst` gives its ports, 
 OTA1 is drawn (`layout/ota1.py`) and every modulator bench that contains it simulates its extracted netlist
 (capacitance only), and the other blocks are schematics with wire-load estimates. The figures are the worst
 over the locked corners (tt, ss at 1.08 V and -40 C or 85 C, ff at 1.32 V and -40 C), from one run of
-`.ci/run` (which runs `make check`) on a clean clone of commit f0548bc, with an empty HOME. Later commits
-change no cell, bench deck or model. The rows and their limits are the specification's. "E" marks a figure
+`.ci/run` (which runs `make check`) on a clean clone of commit f0548bc, with an empty HOME. A second run on
+a clean clone of commit 8be6c97, whose only changes are to the list of open items, the documents and the
+datasheet scripts, gave the same figure for every row and ended SIGNOFF PASS for both configurations. The rows and their limits are the specification's. "E" marks a figure
 with OTA1 extracted, and "M" a figure of the Python model.
 
 | row | limit | worst | where | status |
@@ -118,8 +119,8 @@ Run the tests, which are the project's own measurement tests, the OTA1 layout wi
 
     make check
 
-The whole `make check` (tests, layout and both sign-offs) took 66.8 minutes of wall time on 8 cores in the run
-above, including the package installation of `.ci/run`, and 7.5 hours of CPU. Fifteen 320-cycle transistor
+The whole `.ci/run` (package installation, tests, layout and both sign-offs) took 66.8 and 67.6 minutes of
+wall time on 8 cores in the two runs above, and 7.5 and 7.7 hours of CPU. Fifteen 320-cycle transistor
 runs of the whole modulator (eleven of mod_dc, four of agree) take about 20 CPU-minutes each and dominate
 it. This is more than the 30 minutes that the specification aims at, and `doc/simulation_cost.rst` records
 the settings tried.
