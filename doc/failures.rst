@@ -557,3 +557,11 @@ p2. The p-side plate then took 0.3 V through the PMOS that is sized to pass 0.9 
 from 0.200 V at 40 ns to 0.250 V at 300 ns towards a 0.300 V step. The run now turns the decision v over, so
 each plate moves between the references through the switches meant for them, and OTA1's output stays at
 0.2998 V from 100 ns on (tt).
+
+PSRR sweep past the end of its run
+----------------------------------
+The first sweep of the worst PSRR sample (``benches/psrr_sweep.py``) stopped at 2.558 MHz, because its supply
+window ended exactly at the stop time of the transient, and the table, written with nine digits, ended just
+before it. The deck now runs 0.1 us past the supply window. An earlier try ran the sample's deck outside the
+sign-off's environment, where ngspice found no model for the rppd resistors. The sweep now uses the start-up
+file that the sign-off run wrote beside its spec folder.
