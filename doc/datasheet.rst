@@ -145,8 +145,8 @@ second-order single-bit loop overloads as u approaches +-1.
 The corners are tt (1.2 V, 27 C), ss at 1.08 V with -40 C and with 85 C, and ff at 1.32 V and -40 C, with
 the worst-case passives at ss and the best-case passives at ff. The modulator testbench drives every input
 through a real source: the input through 500 Ohm, the references, vcm and clk through 50 Ohm with 1 ns clock
-edges, and the supply through 1 Ohm with 100 pF of decoupling. The bias cell alone cannot keep its cascodes saturated at ff, 85 C and low
-supply, which lies outside the corners (:doc:`crossings`).
+edges, and the supply through 1 Ohm with 100 pF of decoupling. At ff and 85 C, outside the corners, the cascodes
+of the bias cell and of the OTAs' loads leave saturation (:doc:`crossings`).
 
 Characteristics
 ---------------
@@ -262,7 +262,9 @@ stretch row.
      - State
    * - Bias at ff and 85 C
      - At ff, 85 C and 1.08 V, and at ff, 85 C and 1.32 V with worst-case passives, the bias cell's cascodes
-       leave saturation by about 120 mV (:doc:`crossings`).
+       leave saturation by up to 122 mV and the OTAs' load cascodes by up to 98 mV; the OTAs still meet their
+       gain, margin and settling rows there. The present OTA1 first stage cannot keep them saturated there
+       and also settle within 100 ns at ss_hot (:doc:`crossings`, :doc:`failures`).
    * - Supply spur (stretch)
      - The model's spur from 20 mV of ripple at fs - 2 kHz reads -72.35 dBFS at ss_cold against -80 dBFS,
        because the worst of the model bench's three mismatch samples rejects the rail by 42.8 dB at 2.558 MHz

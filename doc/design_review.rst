@@ -173,3 +173,13 @@ points of the same schematics.
        to 0.8 um, which loads gp and damps the pole pair of the cascode source and Cc, and Cc was raised to
        3.7 pF. The extracted OTA1 reads 77.05 deg worst (ff_cold, p1, ``make check``).
      - ota1_pm, ota2_pm
+   * - S5
+     - At ff and 85 C (1.08 V, and 1.32 V with worst-case passives), outside the sign-off corners, the bias
+       cell's cascodes and the OTAs' load cascodes leave saturation by up to 122 mV.
+     - moderate
+     - Not mended. OTA1's first-stage outputs follow the drivers' pmos threshold, which leaves them a window
+       of 0.595 to 0.679 V at ff, 85 C and 1.08 V with no margin, while settling at ss_hot needs them at
+       about 0.57 V or more, and the replica puts them 0.112 V higher at ff and 85 C. Three attempts on the bias scheme and
+       the load share are recorded in :doc:`failures`; the one that saturated every cascode at all eight
+       corners settled in 106.02 ns at ss_hot. A fix is a new OTA1 first stage.
+     - bias.headroom_mv at the crossings (``make crossings``), ``signoff/pending`` item crossing_headroom

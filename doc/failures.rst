@@ -521,6 +521,52 @@ the lower devices at ff and 85 C (the reference and sink geometries follow those
 the nbias2 replica cascode that is made from its own sink, which the bias bench does not accept as a
 cascode on vcm. The figure at the crossings stays open.
 
+Three later attempts went beyond the bias cell. Each ran the bias bench at the eight corners (the four of the
+sign-off and the four crossings) on a scratch copy of the project with OTA1 as its schematic, and the block
+benches that the change could move at their worst corner with OTA1 extracted, one ``signoff sim
+signoff/modulator.toml BENCH --corner CORNER -j 1`` run each. None was kept; the cells are those of the
+landed design.
+
+1. Less load degeneration. The static and steered loads of both OTAs on half their resistance, with the
+   pbias and nbias2 replicas alike. The cascodes read worse: -85.6 mV (OTA1) and -78.2 mV (OTA2) at
+   x_fast_hot_low, -121.2 and -113.1 mV at x_fast_wcs. The local loop holds the first-stage outputs where
+   the steered loads supply what the static loads do not, and with less degeneration the static loads carry
+   more, so the outputs rose: the drivers' gate drive fell from 0.394 to 0.356 V at x_fast_hot_low, and
+   with it the room above the outputs.
+2. A new bias scheme. The reference became two stacked diodes (a 8/0.5 um diode over xref, with no
+   resistor and no reference cascode), which gives the pbias cascode a gate that follows the thresholds
+   and puts its sink at the reference's own drain voltage; the pbias sink took 35 % of iref (6.2/8 um), so
+   the steered loads carry about half of the load current and the drivers' gate drive rises; pcas came from
+   a 1/0.3 um diode under one rppd, so the load gets its degeneration drop plus a gate-drive step that grows
+   with temperature as the load's saturation voltage does; the nbias2 replica became a diode fed by two
+   load fingers, which held the output common modes within 18 mV of vcm; OTA2's cascodes went to twice
+   OTA1's current density. Every cascode of the bias bench then read at least 0 mV at all eight corners
+   (least 1.05 mV, OTA2's cascode at x_fast_wcs, and 4.47 mV for OTA1's there). But OTA1 settled in
+   106.02 ns at ss_hot against the 100 ns row (81.56 ns in the landed design) and 92.82 ns at ss_cold, and
+   its gain at ss_hot fell to 62.85 dB. Its input pair kept 10 mV of headroom at ss_hot. The other runs met
+   their rows: ota1_pm 86.13 deg and ota1_cm_pm 63.52 deg, ota2_pm 95.83 deg and ota2_cm_pm 58.08 deg at
+   ff_cold; psrr at ss_cold 45.82 dB worst of 30 samples.
+3. The same scheme with the pbias sink at 6.6 um, pcas from a 0.8/0.3 um diode under an rppd of 0.6 um
+   width, and OTA2's drivers and their replica at three quarters width. OTA2's cascodes then kept 35.0 and
+   17.4 mV at the two fast crossings, but OTA1's read 7.23 mV at x_fast_hot_low and -11.31 mV at
+   x_fast_wcs, and OTA1 still settled in 102.64 ns at ss_hot (94.71 ns at ss_cold), with its gain at
+   65.22 dB.
+
+The analysis behind the three: OTA1's first-stage outputs sit at vdd minus the drivers' gate drive, which
+the local loop copies from a replica of the drivers, so they follow the pmos threshold. At x_fast_hot_low
+the landed operating point stacks 0.093 V of degeneration, 0.168 V and 0.141 V of load and cascode
+saturation voltage above the outputs, and the input pair's 0.167 V on a tail node of 0.428 V (vcmi 0.7 V
+less the pair's 0.272 V of gate drive) below them, so the outputs may lie between 0.595 and 0.679 V with
+no margin at all. At ss_hot the settling row needs them at about 0.57 V or more (0.574 V in the landed
+design reads 81.56 ns, 0.557 V in attempt 3 reads 102.64 ns and 0.541 V in attempt 2 reads 106.02 ns). In
+the landed design the drivers' gate drive is 0.112 V larger at ss_hot (0.506 V) than at x_fast_hot_low
+(0.394 V), so outputs at 0.574 V at ss_hot sit at 0.686 V at x_fast_hot_low, above the window; attempts 2
+and 3 lowered the outputs at every corner together. Any split of the cascode gates only moves the shortfall
+between the load, the cascode and the input pair. Meeting both needs a first stage whose output common mode
+does not follow the drivers' threshold, or one with less stacked on it (a lower vcmi at fast corners, or
+loads without the degeneration that keeps their noise low), which is a new OTA1, drawn again. The best
+figure stays that of the landed design, -122.31 mV at x_fast_hot_low (bias bench, ``make crossings``).
+
 Third word after reset one count short
 --------------------------------------
 The first decimator sampled the third integrator's register for its combs, which put three clocks between a
