@@ -154,16 +154,16 @@ Cascode headroom at fast and hot
 --------------------------------
 At ff and 85 C the bias cell's cascodes leave saturation at both supplies. At x_fast_hot_low the nbias2
 replica's cascode reads -122 mV, the reference cascode -72 mV, and the pcas cascodes of the OTA loads -54 mV
-(OTA1) and -52 mV (OTA2). At x_fast_wcs the same devices read -119, -82, -98 and -92 mV. The cascode gates
-are set by levels that do not follow the thresholds as they fall with temperature (vcm for the nbias2
-replica's cascode, a resistor drop for pcas), so each cascode drain comes within its saturation voltage. The
-OTAs still meet their gain, margin and settling rows at both crossings, and their gain there is 4 to 7 dB
-below that at ff_cold. At both crossings the headroom of each cascode and of the device below it adds up to
-less than zero (-53 mV for the reference pair, -58 mV for the nbias2 pair, -4 and -26 mV for OTA2's load and
-cascode), so no resizing of the bias cell alone keeps both saturated (Design failures, Cascode headroom lost
-at fast and hot). Three further attempts there changed the bias scheme and the OTAs' share of load current.
-The best of them kept every cascode saturated at all eight corners, but OTA1 then settled in 106.02 ns at
-ss_hot against the 100 ns row. With the present OTA1 first stage its outputs must lie between 0.595 and
+(OTA1) and -52 mV (OTA2). At x_fast_wcs the same devices read -119, -82, -98 and -92 mV. The cascode gates are
+set by levels that do not follow the thresholds as they fall with temperature (vcm for the nbias2 replica's
+cascode, a resistor drop for pcas), so each cascode drain comes within its saturation voltage. The OTAs still
+meet their gain, margin and settling rows at both crossings, and their gain there is 4 to 7 dB below that at
+ff_cold. At both crossings the headroom of each cascode and of the device below it adds up to less than zero
+(-53 mV for the reference pair, -58 mV for the nbias2 pair, -4 and -26 mV for OTA2's load and cascode), so no
+resizing of the bias cell alone keeps both saturated (Design failures, Cascode headroom lost at fast and hot).
+Three further attempts there changed the loads' degeneration, the bias scheme and the OTAs' share of load
+current. The best of them kept every cascode saturated at all eight corners, but OTA1 then settled in
+106.02 ns at ss_hot against the 100 ns row. With the present OTA1 first stage its outputs must lie between 0.595 and
 0.679 V at x_fast_hot_low, and the replica that sets them puts them 0.112 V higher there than at ss_hot, where
 settling needs them at about 0.57 V. The case is not mended and stays open in ``signoff/pending`` (item
 ``crossing_headroom``) with the figures above as its best; mending it takes a new OTA1 first stage.
