@@ -270,8 +270,8 @@ CI time
 -------
 One run of ``.ci/run`` on a clean clone of commit f0548bc with an empty HOME took 66.8 minutes of wall time on
 8 cores and 27178 s of CPU (user time of the whole command, package installation included). A second run on
-commit 8be6c97 took 67.6 minutes and 27572 s. The sign-off of
-the modulator spent 3552 s of wall time on its rows and 424 s on its three planted faults. The fifteen
+commit 8be6c97 took 67.6 minutes and 27572 s, and a third on commit c2dae6e (the same cells and benches)
+took 67.2 minutes (4034 s; its CPU time was not recorded). The sign-off of the modulator spent 3552 s of wall time on its rows and 424 s on its three planted faults. The fifteen
 transistor runs of the whole modulator dominate it. ngspice's own analysis time for each was:
 
 .. list-table::

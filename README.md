@@ -119,8 +119,8 @@ Run the tests, which are the project's own measurement tests, the OTA1 layout wi
 
     make check
 
-The whole `.ci/run` (package installation, tests, layout and both sign-offs) took 66.8 and 67.6 minutes of
-wall time on 8 cores in the two runs above, and 7.5 and 7.7 hours of CPU. Fifteen 320-cycle transistor
+The whole `.ci/run` (package installation, tests, layout and both sign-offs) took 66.8, 67.6 and 67.2 minutes of
+wall time on 8 cores in three runs on clean clones, and 7.5 and 7.7 hours of CPU in the first two. Fifteen 320-cycle transistor
 runs of the whole modulator (eleven of mod_dc, four of agree) take about 20 CPU-minutes each and dominate
 it. This is more than the 30 minutes that the specification aims at, and `doc/simulation_cost.rst` records
 the settings tried.
