@@ -163,7 +163,8 @@ ff_cold. At both crossings the headroom of each cascode and of the device below 
 resizing of the bias cell alone keeps both saturated (Design failures, Cascode headroom lost at fast and hot).
 Three further attempts there changed the loads' degeneration, the bias scheme and the OTAs' share of load
 current. The best of them kept every cascode saturated at all eight corners, but OTA1 then settled in
-106.02 ns at ss_hot against the 100 ns row. With the present OTA1 first stage its outputs must lie between 0.595 and
+106.02 ns at ss_hot against the 100 ns row (OTA1 extracted, ``signoff sim`` of settle on a scratch copy with that
+bias scheme, not committed). With the present OTA1 first stage its outputs must lie between 0.595 and
 0.679 V at x_fast_hot_low, and the replica that sets them puts them 0.112 V higher there than at ss_hot, where
 settling needs them at about 0.57 V. The case is not mended and stays open in ``signoff/pending`` (item
 ``crossing_headroom``) with the figures above as its best; mending it takes a new OTA1 first stage.
