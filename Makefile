@@ -31,8 +31,17 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d; s/^/  /'
 
+# the run prints its simulated time into its log, which is shown here while it runs
+RUN_OUT := build/run
 run: layout
-	signoff sim $(CONFIG) mod_dc --corner $(CORNER) --at din=$(DIN)
+	@rm -rf $(RUN_OUT) && mkdir -p build
+	@signoff sim $(CONFIG) mod_dc --corner $(CORNER) --at din=$(DIN) -j 1 --out $(RUN_OUT) > build/run.out 2>&1 & sim=$$!; \
+	  shown=0; while :; do sleep 5; running=1; kill -0 $$sim 2>/dev/null || running=0; \
+	    lines=$$(cat $(RUN_OUT)/spec/mod_dc/*/run.log 2>/dev/null | grep '^progress:'); \
+	    count=$$(printf '%s' "$$lines" | grep -c .); \
+	    printf '%s\n' "$$lines" | tail -n +$$((shown + 1)) | grep .; shown=$$count; \
+	    [ $$running = 1 ] || break; done; \
+	  wait $$sim; status=$$?; cat build/run.out; exit $$status
 
 ron: layout
 	signoff sim $(CONFIG) switch_ron --corner ss_cold

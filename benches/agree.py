@@ -13,6 +13,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 import held  # noqa: E402
 import loopgain  # noqa: E402
+from mod_dc import COUNT, FIRST, START  # noqa: E402
 import model_blocks  # noqa: E402
 import noise  # noqa: E402
 import probes  # noqa: E402
@@ -20,7 +21,6 @@ import waves  # noqa: E402
 from model import loop  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "agree.sp")
-START, FIRST, COUNT = 2e-6, 64, 256
 INTEGRATORS = {"x1": ("v(xdut.x1p)", "v(xdut.x1n)"), "x2": ("v(xdut.x2p)", "v(xdut.x2n)")}
 # the states are read at the end of the p2 that precedes the clock edge of the first counted cycle, where both
 # integrators have settled and the comparator has not yet been clocked
@@ -120,7 +120,7 @@ def main():
         din = deck_input(stream.read())
 
     # block parameters first, since they take minutes where the transistor run takes a quarter of an hour
-    parameters = model_blocks.measure(folder)
+    parameters = model_blocks.measure(folder, quiet=True)
 
     table = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     transistor, x1, x2 = read_run(table, period, vdd / 2, vrefp, vrefn)

@@ -2,13 +2,13 @@
 .include ../cells/modulator.spice
 
 .param din=0.3
-.param tper={1/fclk} tstart=2u ncycles=320
+.param tper={1/fclk} tstart=2u
 
 .include modulator_dc.inc
 
 .control
 save v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 1n 127u 0 5n uic
+tran 1n 111.375u 0 5n uic
 rusage all
 set wr_singlescale
 set wr_vecnames

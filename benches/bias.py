@@ -151,8 +151,8 @@ def run_held(path, phase):
     body = held.deck_body(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     body = with_probes(body, probe_lines(found))
     name = os.path.splitext(os.path.basename(path))[0]
-    nodeset = held.settle(folder, name, body, header_text, phase)
-    held_lines = [f".param hold={held.PHASES[phase]}", *held.held_options(nodeset), ".control"]
+    nodesets, _ = held.settle(folder, name, body, header_text, [phase])
+    held_lines = [f".param hold={held.PHASES[phase]}", *held.held_options(nodesets[phase]), ".control"]
     held.ngspice(folder, name, re.sub(r"(?im)^\.control\b", "\n".join(held_lines), body, count=1))
     return folder, found
 

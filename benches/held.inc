@@ -29,7 +29,9 @@ rin vin_src vinn 500
 iref vdd iref dc 10u pwl(0 0 1u 10u)
 rref vdd iref 10meg
 
-* clock: p1 through the ramp, sixteen cycles with 1 ns edges, then held high (p1) or low (p2)
+* clock: p1 through the ramp, sixteen cycles with 1 ns edges whose last p2 lasts a whole period, then high
+* for a hold in p1. one settle run reads the p2 state at the end of that period and the p1 state half a
+* period later
 * at ss_cold the common mode of ota2 takes more than six cycles to settle after the ramp, and a held
 * state taken earlier gave no operating point
 vclk clk_src 0 dc {hold*vdd} pwl(0 0 1u {vdd}
@@ -48,7 +50,7 @@ vclk clk_src 0 dc {hold*vdd} pwl(0 0 1u {vdd}
 + {t0+12*tper} {vdd} {t0+12*tper+1n} 0 {t0+12.5*tper} 0 {t0+12.5*tper+1n} {vdd}
 + {t0+13*tper} {vdd} {t0+13*tper+1n} 0 {t0+13.5*tper} 0 {t0+13.5*tper+1n} {vdd}
 + {t0+14*tper} {vdd} {t0+14*tper+1n} 0 {t0+14.5*tper} 0 {t0+14.5*tper+1n} {vdd}
-+ {t0+15*tper} {vdd} {t0+15*tper+1n} 0 {t0+15.5*tper} 0 {t0+15.5*tper+1n} {hold*vdd})
++ {t0+15*tper} {vdd} {t0+15*tper+1n} 0 {t0+16*tper} 0 {t0+16*tper+1n} {hold*vdd})
 rclk clk_src clk 50
 
 * bench logic for v, changing in p1 as the latch does

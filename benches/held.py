@@ -16,22 +16,35 @@ FCLK = re.compile(r"(?im)^\.param\s+fclk\s*=\s*([-+0-9.eE]+)\s*$")
 PHASES = {"p1": 1, "p2": 0}
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 TIMEOUT = 1800
-# clock cycles of held.inc before its hold
+# clock cycles of held.inc before its hold in p2; a hold in p1 follows it
 CYCLES = 16
+CLOCK_START = 1.5e-6
+WINDOW = 20e-9
+# a row of the settled table is read at a phase's hold end, which is a corner of the clock and so a time point
+ROW_TIME = 1e-12
+# the settle run only seeds the held analyses, which keep held.inc's options, so it integrates with trap at reltol
+# 5e-4 and a 10 ns step limit. it needs no time-step guide, since the comparator is held in reset. trap at reltol
+# 1e-3 stopped on the supply ramp at x_slow_bcs
+SETTLE_OPTIONS = "option method=trap reltol=5e-4"
+SETTLE_STEP = 10e-9
+# a run whose phase edges are read keeps gear at reltol 3e-4. trap takes two to five points on a 0.5 ns phase
+# edge, and read the model's transfer and sample times 0.2 to 0.3 ns long at ss_cold
+EDGE_OPTIONS = "option method=gear reltol=3e-4"
 
 
 class BadRun(Exception):
     pass
 
 
-def settle_times(header_text):
-    """(start, stop) of the window written at the end of the transient, in seconds, from the corner's fclk."""
+def hold_ends(header_text):
+    """Time at which each phase's held state is read, in seconds, from the corner's fclk: p2 at the end of the
+    last clock period, which it holds whole, and p1 after the half period that follows."""
     found = FCLK.search(header_text)
     if not found:
         raise BadRun("the header sets no fclk")
     period = 1 / float(found[1])
-    stop = 1.5e-6 + CYCLES * period
-    return stop - 20e-9, stop
+    end = CLOCK_START + CYCLES * period
+    return {"p2": end, "p1": end + period / 2}
 
 
 def strip_control(text):
@@ -40,16 +53,18 @@ def strip_control(text):
     return re.sub(r"(?im)^\s*\.end\s*$", "", text)
 
 
-def settle_deck(title, body, phase, window):
-    """A transient from the supply ramp that ends held in phase, writing every node voltage over window."""
+def settle_deck(title, body, phases, window, options=SETTLE_OPTIONS):
+    """A transient from the supply ramp that holds p2 and then, if phases has it, p1, writing every node voltage
+    over window."""
     start, stop = window
-    return "\n".join([f"* {title}, reaching {phase}", strip_control(body), f".param hold={PHASES[phase]}", ".control",
-                      "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-                      f"tran 1n {stop:.6g} {start:.6g} 2n uic", "wrdata settled.txt all", ".endc", ".end", ""])
+    hold = PHASES["p1"] if "p1" in phases else PHASES["p2"]
+    return "\n".join([f"* {title}, reaching {' and '.join(phases)}", strip_control(body), f".param hold={hold}",
+                      ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", options,
+                      f"tran 1n {stop:.12g} {start:.12g} {SETTLE_STEP:.6g} uic", "wrdata settled.txt all", ".endc", ".end", ""])
 
 
-def nodesets(path):
-    """.nodeset lines from the last row of a wrdata table of node voltages. Branch currents are left out."""
+def nodesets(path, at):
+    """.nodeset lines from the row at time at of a wrdata table of node voltages. Branch currents are left out."""
     if not os.path.isfile(path):
         raise BadRun(f"{path}: no such file")
     with open(path) as stream:
@@ -57,11 +72,18 @@ def nodesets(path):
         rows = [line.split() for line in stream if line.strip()]
     if not rows or header[:1] != ["time"]:
         raise BadRun(f"{path}: not a transient table")
-    last = rows[-1]
-    if len(last) != len(header):
-        raise BadRun(f"{path}: the last row has {len(last)} fields where the header has {len(header)}")
+    try:
+        times = [float(row[0]) for row in rows]
+    except ValueError:
+        raise BadRun(f"{path}: a time is not a number") from None
+    near = [index for index, time in enumerate(times) if abs(time - at) < ROW_TIME]
+    if not near:
+        raise BadRun(f"{path}: no row at {at:.6g} s, the table runs from {times[0]:.6g} to {times[-1]:.6g} s")
+    row = rows[near[-1]]
+    if len(row) != len(header):
+        raise BadRun(f"{path}: the row at {at:.6g} s has {len(row)} fields where the header has {len(header)}")
     lines = []
-    for name, word in zip(header[1:], last[1:]):
+    for name, word in zip(header[1:], row[1:]):
         if "#" in name or name.lower() in ("time", "frequency") or name.lower().startswith("i(") or not NODE.match(name):
             continue
         try:
@@ -102,15 +124,22 @@ def ngspice(folder, name, text):
     return log
 
 
-def settle(folder, name, body, header_text, phase):
-    """Runs the transient into phase and returns the name of a file of .nodeset lines for the held decks."""
-    work = os.path.join(folder, f"{name}_{phase}_settle")
+def settle(folder, name, body, header_text, phases, before=WINDOW, options=SETTLE_OPTIONS):
+    """Runs one transient into the phases and returns {phase: file of .nodeset lines for the held decks} and the
+    run's folder, whose table starts before seconds ahead of the first hold end."""
+    wanted = [phase for phase in ("p2", "p1") if phase in phases]
+    if not wanted or len(wanted) != len(set(phases)):
+        raise BadRun(f"phases {', '.join(phases)}: use p1, p2 or both")
+    ends = hold_ends(header_text)
+    work = os.path.join(folder, f"{name}_settle")
     os.makedirs(work, exist_ok=True)
-    ngspice(work, "settle", settle_deck(name, body, phase, settle_times(header_text)))
-    path = os.path.join(folder, f"{name}_{phase}.nodeset")
-    with open(path, "w") as stream:
-        stream.write("\n".join(nodesets(os.path.join(work, "settled.txt"))) + "\n")
-    return path
+    ngspice(work, "settle", settle_deck(name, body, wanted, (ends[wanted[0]] - before, ends[wanted[-1]]), options))
+    paths = {}
+    for phase in wanted:
+        paths[phase] = os.path.join(folder, f"{name}_{phase}.nodeset")
+        with open(paths[phase], "w") as stream:
+            stream.write("\n".join(nodesets(os.path.join(work, "settled.txt"), ends[phase])) + "\n")
+    return paths, work
 
 
 def held_options(nodeset_path):
@@ -141,8 +170,8 @@ def main():
         header_text = stream.read()
     body = deck_body(path, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     name = os.path.splitext(os.path.basename(path))[0]
-    nodeset = settle(folder, name, body, header_text, phase)
-    held_lines = [f".param hold={PHASES[phase]}", *held_options(nodeset), ".control"]
+    nodesets, _ = settle(folder, name, body, header_text, [phase])
+    held_lines = [f".param hold={PHASES[phase]}", *held_options(nodesets[phase]), ".control"]
     log = ngspice(folder, name, re.sub(r"(?im)^\.control\b", "\n".join(held_lines), body, count=1))
     values = figures(log)
     if not values:

@@ -91,7 +91,7 @@ def main():
         header_text = stream.read()
     body = "\n".join([f".include {header}", netlist, template])
     try:
-        nodesets = {phase: held.settle(folder, "loop", body, header_text, phase) for phase in PHASES}
+        nodesets, _ = held.settle(folder, "loop", body, header_text, PHASES)
     except held.BadRun as error:
         raise loopgain.BadLoop(str(error)) from None
     margins = {}

@@ -7,7 +7,8 @@ import numpy as np
 
 import waves
 
-START, FIRST, COUNT = 2e-6, 64, 256
+# start-up ends within 14 cycles at every corner, so the counted window starts at cycle 24
+START, FIRST, COUNT = 2e-6, 24, 256
 RAMP_END = 1e-6
 INTEGRATORS = {"x1": ("v(xdut.x1p)", "v(xdut.x1n)"), "x2": ("v(xdut.x2p)", "v(xdut.x2n)")}
 
@@ -42,43 +43,58 @@ def main():
 
 
 def run_record(path, period):
-    """Every cycle's bit, and each integrator's differential output, from one run's table."""
+    """Every cycle's bit, and each integrator's differential output and common mode, from one run's table."""
     wanted = ["v(dout)", "v(vdd)"] + [name for pair in INTEGRATORS.values() for name in pair]
     table = waves.read_table(path, wanted)
     time = table["time"]
     vdd = table["v(vdd)"][-1]
     stream = waves.bits(time, table["v(dout)"], waves.sample_times(START, period, 0, FIRST + COUNT), vdd / 2)
     outputs = {name: table[plus] - table[minus] for name, (plus, minus) in INTEGRATORS.items()}
-    return time, stream, outputs
+    modes = [(table[plus] + table[minus]) / 2 for plus, minus in INTEGRATORS.values()]
+    return time, stream, outputs, modes
 
 
-def compare(reference_path, run_path, period):
+def compare(reference_path, run_path, period, vcm=0.6):
     """A run against a reference run of the same deck: the first cycle whose bit differs (None when every bit
-    of cycles 0 to 319 agrees), the bits that differ in the density window, each integrator's peak in the
-    window in both runs, and x2 at each run's decision edge of the first differing cycle."""
-    reference_time, reference_stream, reference_outputs = run_record(reference_path, period)
-    time, stream, outputs = run_record(run_path, period)
+    agrees), the bits that differ in the density window, each integrator's peak in the window in both runs,
+    over the whole waveform and over the settled values at the end of each phase, x2 at each run's decision
+    edge of the first differing cycle, and both start-up times."""
+    runs = [run_record(path, period) for path in (reference_path, run_path)]
+    (reference_time, reference_stream, _, _), (time, stream, _, _) = runs
     differ = np.nonzero(stream != reference_stream)[0]
     first = int(differ[0]) if differ.size else None
     window = (START + FIRST * period, START + (FIRST + COUNT) * period)
-    peaks = {}
+    ends = waves.phase_ends(START, period, FIRST + COUNT)
+    ends = ends[ends >= window[0]]
+    peaks, settled, startups = {}, {}, []
     for name in INTEGRATORS:
-        inside = (time >= window[0]) & (time <= window[1])
-        reference_inside = (reference_time >= window[0]) & (reference_time <= window[1])
-        peaks[name] = (np.max(np.abs(reference_outputs[name][reference_inside])), np.max(np.abs(outputs[name][inside])))
+        peaks[name] = tuple(float(np.max(np.abs(outputs[name][(t >= window[0]) & (t <= window[1])])))
+                            for t, _, outputs, _ in runs)
+        settled[name] = tuple(float(np.max(np.abs(np.interp(ends, t, outputs[name])))) for t, _, outputs, _ in runs)
+    for t, _, _, modes in runs:
+        ready = RAMP_END * 0.9
+        instants = np.concatenate((t[(t >= ready) & (t < START)], waves.phase_ends(START, period, FIRST + COUNT)))
+        startups.append(waves.startup_time(t, modes, vcm, 0.030, ready, instants))
     edge = None
     if first is not None:
         instant = START + first * period
-        edge = (float(np.interp(instant, reference_time, reference_outputs["x2"])), float(np.interp(instant, time, outputs["x2"])))
-    return {"first": first, "window_differ": int(np.sum(differ >= FIRST)), "peaks": peaks, "x2_at_edge": edge}
+        edge = tuple(float(np.interp(instant, t, outputs["x2"])) for t, _, outputs, _ in runs)
+    return {"first": first, "window_differ": int(np.sum(differ >= FIRST)), "peaks": peaks, "settled": settled,
+            "x2_at_edge": edge, "startup": tuple(startups),
+            "density": tuple(float(s[FIRST:FIRST + COUNT].mean()) for s in (reference_stream, stream))}
 
 
 def report(result):
     first = result["first"]
     print(f"first differing cycle: {'none' if first is None else first}")
     print(f"differing bits in cycles {FIRST} to {FIRST + COUNT - 1}: {result['window_differ']}")
-    for name, (reference, run) in result["peaks"].items():
-        print(f"{name} peak: reference {reference * 1e3:.2f} mV, run {run * 1e3:.2f} mV, {100 * (run - reference) / reference:+.2f} %")
+    print(f"density: reference {result['density'][0]:.6f}, run {result['density'][1]:.6f}")
+    print(f"start-up: reference {result['startup'][0] * 1e6:.4f} us, run {result['startup'][1] * 1e6:.4f} us")
+    for kind in ("peaks", "settled"):
+        for name, (reference, run) in result[kind].items():
+            label = "peak" if kind == "peaks" else "settled peak"
+            print(f"{name} {label}: reference {reference * 1e3:.2f} mV, run {run * 1e3:.2f} mV, "
+                  f"{100 * (run - reference) / reference:+.2f} %")
     if result["x2_at_edge"]:
         reference, run = result["x2_at_edge"]
         print(f"x2 at the decision edge of cycle {first}: reference {reference * 1e3:.3f} mV, run {run * 1e3:.3f} mV")
@@ -87,9 +103,9 @@ def report(result):
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["--compare"]:
-            if len(sys.argv) != 5:
-                sys.exit("usage: mod_dc.py --compare REFERENCE.txt RUN.txt FCLK")
-            report(compare(sys.argv[2], sys.argv[3], 1 / float(sys.argv[4])))
+            if len(sys.argv) not in (5, 6):
+                sys.exit("usage: mod_dc.py --compare REFERENCE.txt RUN.txt FCLK [VCM]")
+            report(compare(sys.argv[2], sys.argv[3], 1 / float(sys.argv[4]), *map(float, sys.argv[5:])))
         else:
             main()
     except (waves.BadWaveform, KeyError, ValueError) as error:

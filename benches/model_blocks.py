@@ -95,31 +95,15 @@ def coefficients(netlist_text):
             round(found[("sc2", "dac")] / found[("sc2", "integrating")], 9))
 
 
-# settled state of each held phase
-
-def settle(folder, header, netlist, template, header_text, phase, period):
-    """.nodeset file for phase, and the settled run's folder. The p2 run keeps its last two clock cycles."""
-    work = os.path.join(folder, f"settle_{phase}")
-    os.makedirs(work, exist_ok=True)
-    body = "\n".join([f".include {header}", f".include {netlist}", template])
-    start, stop = held.settle_times(header_text)
-    if phase == "p2":
-        start = stop - 2.1 * period
-    held.ngspice(work, "settle", held.settle_deck("model settle", body, phase, (start, stop)))
-    path = os.path.join(folder, f"{phase}.nodeset")
-    with open(path, "w") as stream:
-        stream.write("\n".join(held.nodesets(os.path.join(work, "settled.txt"))) + "\n")
-    return path, work
-
+# phase times
 
 def phase_times(work, vdd, period, header_text):
     """Time that p2 transfers charge (p2d on until p2b off) and that p1 samples x1 (p1d on until p1b off), read
-    from the last full cycle of the settled p2 run, with the clock generator's own edges and loads."""
+    from the last full cycle before the hold in p2 of the settle run, with the clock generator's own edges and loads."""
     names = ["p1b", "p1d", "p2b", "p2d"]
     table = waves.read_table(os.path.join(work, "settled.txt"), names)
     time = table["time"]
-    _, stop = held.settle_times(header_text)
-    p2_edge = stop - 2 * period
+    p2_edge = held.hold_ends(header_text)["p2"] - 2 * period
     p1_edge = p2_edge + period / 2
     end = p1_edge + period / 2
     transfer = (clockgen.enter_off(time, table["p2b"], True, vdd, p1_edge, end)
@@ -354,9 +338,10 @@ def supply_coupling(folder, header_text, netlist, clock):
     return worst
 
 
-def measure(folder, notes=None):
+def measure(folder, notes=None, quiet=False):
     """Parameters of the model at the corner of $SIGNOFF_HEADER, from simulations run in folder. notes, a dict,
-    receives the figures that are not parameters."""
+    receives the figures that are not parameters. quiet leaves out the sampled noise and the supply coupling, for
+    a model that runs without its noise and ripple, and gives them as zero."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     with open(header) as stream:
         header_text = stream.read()
@@ -374,9 +359,9 @@ def measure(folder, notes=None):
     template = held_template()
     a1, c2, a2 = coefficients(netlist_text)
 
-    nodesets = {}
-    for phase in ("p1", "p2"):
-        nodesets[phase], work = settle(folder, header, netlist, template, header_text, phase, period)
+    # the settle run keeps its last two clock cycles before the hold in p2 for the phase times
+    body = "\n".join([f".include {header}", f".include {netlist}", template])
+    nodesets, work = held.settle(folder, "model", body, header_text, held.PHASES, 2.1 * period, held.EDGE_OPTIONS)
     transfer_time, sample_time = phase_times(work, vdd, period, header_text)
 
     gain1, gbw1 = open_loop(folder, header, netlist, "ota1_ol.sp", nodesets["p2"])
@@ -386,12 +371,17 @@ def measure(folder, notes=None):
     bandwidth2 = crossover(folder, header, netlist_text, template, "xota2", "ota2", "p2", nodesets["p2"])
     swing1, swing2 = swings(folder, header, netlist, template, nodesets["p2"], vdd)
     slew1, slew2 = slews(folder, header, netlist, template, nodesets["p2"])
-    noise_rms, _ = sampled_noise(folder, header, netlist, nodesets)
-    supply, signal, seed = supply_coupling(folder, header_text, netlist, clock)
     if notes is not None:
-        notes.update(ota1_gbw_hz=gbw1, ota2_gbw_hz=gbw2, psrr_seed=seed, psrr_signal_gain=signal)
+        notes.update(ota1_gbw_hz=gbw1, ota2_gbw_hz=gbw2)
+    noise_rms = supply_to_x1 = supply_to_input = 0.0
+    if not quiet:
+        noise_rms, _ = sampled_noise(folder, header, netlist, nodesets)
+        supply_to_x1, signal, seed = supply_coupling(folder, header_text, netlist, clock)
+        supply_to_input = supply_to_x1 / signal
+        if notes is not None:
+            notes.update(psrr_seed=seed, psrr_signal_gain=signal)
 
     return loop.Parameters(clock=clock, a1=a1, c2=c2, a2=a2, gain1=gain1, gain2=gain2, bandwidth1=bandwidth1, bandwidth1_p1=bandwidth1_p1,
                            bandwidth2=bandwidth2, slew1=slew1, slew2=slew2, swing1=swing1, swing2=swing2,
                            transfer_time=transfer_time, sample_time=sample_time, noise=noise_rms,
-                           supply_to_x1=supply, supply_to_input=supply / signal)
+                           supply_to_x1=supply_to_x1, supply_to_input=supply_to_input)

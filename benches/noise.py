@@ -100,8 +100,7 @@ def budget(sampled_p1, sampled_p2, band):
     return parts
 
 
-def run_phase(folder, deck_body, header_text, phase):
-    nodeset = held.settle(folder, "noise", deck_body, header_text, phase)
+def run_phase(folder, deck_body, phase, nodeset):
     work = os.path.join(folder, f"noise_{phase}")
     os.makedirs(work, exist_ok=True)
     body = re.sub(r"(?im)^\.control\b", "\n".join([f".param hold={held.PHASES[phase]}", *held.held_options(nodeset), ".control"]),
@@ -119,8 +118,9 @@ def main():
     with open(os.environ["SIGNOFF_HEADER"]) as stream:
         header_text = stream.read()
     body = held.deck_body(sys.argv[1], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    p1, p1_total, _, _ = run_phase(folder, body, header_text, "p1")
-    p2, p2_total, band, band_total = run_phase(folder, body, header_text, "p2")
+    nodesets, _ = held.settle(folder, "noise", body, header_text, held.PHASES)
+    p1, p1_total, _, _ = run_phase(folder, body, "p1", nodesets["p1"])
+    p2, p2_total, band, band_total = run_phase(folder, body, "p2", nodesets["p2"])
     parts = budget(p1, p2, band)
     total = sum(parts.values())
     expected = (p1_total + p2_total) / OSR + band_total

@@ -3,7 +3,9 @@
 .param tper={1/fclk} t0=1.5u tq=5n
 .param fripple=1meg tref=4.25u tvdd=7.25u aref=10m avdd=20m
 
-.option method=gear reltol=3e-4 abstol=1e-12 vntol=1e-7
+* trapezoidal runs through without a time-step guide, since no comparator decides at a p1 edge. reltol stays
+* at 3e-4: at 5e-4 the held level of x1 moved by up to 2 mV at ss_cold
+.option method=trap reltol=3e-4 abstol=1e-12 vntol=1e-7
 
 * supply ramped from zero, then 1 MHz ripple from tvdd
 vsup vsupply_ramp 0 pwl(0 0 1u {vdd})
@@ -70,7 +72,7 @@ xw4 x2n vss cparasitic c=10f
 
 .control
 save v(x1p) v(x1n) v(vsupply) v(vrp_src) v(vrn_src)
-tran 2n 9.75u 0 5n uic
+tran 2n 9.75u 0 10n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

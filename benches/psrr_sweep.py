@@ -49,10 +49,10 @@ def replace_once(text, pattern, new):
 def deck(text, frequency):
     """The psrr bench's deck with its tone at frequency, its windows moved and its run lengthened to match."""
     tvdd, _, _, stop = timing(frequency)
-    step = min(5e-9, 1 / frequency / 50)
+    step = min(10e-9, 1 / frequency / 50)
     text = replace_once(text, r"fripple=1meg\b", f"fripple={frequency:.9g}")
     text = replace_once(text, r"tref=4\.25u tvdd=7\.25u", f"tref={TREF:.9g} tvdd={tvdd:.12g}")
-    text = replace_once(text, r"(?m)^tran 2n 9\.75u 0 5n uic$", f"tran 2n {stop + OVERRUN:.12g} 0 {step:.6g} uic")
+    text = replace_once(text, r"(?m)^tran 2n 9\.75u 0 10n uic$", f"tran 2n {stop + OVERRUN:.12g} 0 {step:.6g} uic")
     return text
 
 

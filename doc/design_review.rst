@@ -137,11 +137,8 @@ points of the same schematics.
      - CI at twice its aim: one 320-cycle run of mod_dc took about 21 minutes and CI about 55 minutes on
        8 cores.
      - moderate
-     - Not met. The deck keeps only the vectors that ``mod_dc.py`` reads (0.23 GB of memory against 1.84 GB),
-       but it took 945 s of CPU against 954 s for the landed deck, run side by side at tt, because every
-       looser time step stopped with trouble at node vdd. With OTA1 extracted one run takes about 36 minutes
-       of CPU. ``doc/simulation_cost.rst`` gives the side-by-side times and the comparison with a
-       reference run at reltol 1e-4 and a 1 ns step.
+     - The deck keeps only the vectors that ``mod_dc.py`` reads (0.23 GB of memory against 1.84 GB). Every
+       looser time step stopped with trouble at node vdd until the time-step guide of R22.
      - the CPU time of mod_dc; density at every corner
    * - R15
      - The comparator, clock generator and bias had no bench of their own, so the crossings had nothing short
@@ -183,3 +180,17 @@ points of the same schematics.
        the load share are recorded in :doc:`failures`; the one that saturated every cascode at all eight
        corners settled in 106.02 ns at ss_hot. A fix is a new OTA1 first stage.
      - bias.headroom_mv at the crossings (``make crossings``), ``signoff/pending`` item crossing_headroom
+   * - R22
+     - Where a whole-modulator run spends its time: a 320-cycle run cost about 19 CPU-minutes, the kit's PSP
+       model is evaluated at every Newton iteration (no bypass), and every looser setting stopped at a p1
+       edge. Start-up ends within 14 cycles, against 64 run before the counted window.
+     - moderate
+     - A time-step guide: the first run of each deck measures when the p1 driver chain switches, and three
+       bench-only pulse sources put six breakpoints across it at each edge, so trapezoidal integration at
+       reltol = 5e-4 runs through (TBD of 19 runs at the sign-off corners and crossings). The counted window
+       starts at cycle 24 and the runs end at 280 cycles. The held-phase settle runs and psrr integrate with
+       trapezoidal, one settle run serves both phases, and agree no longer measures the noise and supply
+       coupling that its quiet model does not use. Resized phase-line drivers were measured and not kept
+       (``doc/simulation_cost.rst``).
+     - the CPU time of mod_dc side by side with the landed deck (TBD), the accuracy runs against a reference
+       at reltol = 1e-4 and a 1 ns step at tt and ss_cold, CI's time by bench

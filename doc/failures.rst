@@ -182,8 +182,37 @@ takes away most of the saving. These were scratch runs of mod_dc and of a reprod
 whose folders were not kept. ngspice raises any itl4 below 100 to 100, so itl4 trials change nothing.
 
 No cell or bench change was found that keeps the Newton iterates bounded on a long step. A fix needs Newton
-limiting in the device models or a retry from the last accepted solution, both in the kit or the simulator,
-so the deck keeps the landed tolerances (Simulation cost, Settings tried).
+limiting in the device models or a retry from the last accepted solution, both in the kit or the simulator.
+The deck now keeps every step short where the p1 driver chain switches instead (the next note).
+
+Looser tolerances stop at the p1 driver chain
+---------------------------------------------
+A breakpoint 1 ns ahead of each p1 edge let trapezoidal integration at reltol = 1e-3 run 40 cycles at every
+sign-off corner, but full runs still stopped. ngspice cuts the step after a breakpoint to a tenth of the way to
+the next one and then doubles it each point, so 1 ns after the breakpoint the step was 0.25 to 0.5 ns again.
+The last points of a stopped run at tt (reltol = 5e-4) showed p1stage1 moving from 0.03 to 0.35 V in one
+accepted 256 ps step, 0.3 ns before p1 crossed mid-supply, and the next step jumping the rest of the chain.
+Every stop of the guided runs fell within 0.6 ns before or 0.4 ns after mid-swing of p1, at either edge, and the
+step there decided whether a run went through: the same deck passed or stopped as the breakpoint moved by a
+few picoseconds. With two breakpoints an edge (0.3 ns before the chain starts and at mid-swing of p1), 11 of
+the 19 runs of the sign-off corners and crossings stopped at reltol = 1e-3 (with the resized drivers of the
+next note), and at 5e-4 with the landed drivers three of the first ten stopped before the set was cut short.
+
+The guide now places six breakpoints an edge, evenly from 0.3 ns before the chain starts to 0.3 ns after p1
+crosses mid-supply, so that no step inside that window exceeds about 0.1 ns, and the deck integrates with
+trapezoidal at reltol = 5e-4. All 19 runs of mod_dc at the sign-off corners and the crossings went through
+(Simulation cost, Time-step guide). reltol = 1e-3 is not used: against the reference at tt it read x2's
+peak 4.3 % high, and 2e-3 let the comparator decide wrongly (x1's peak 17 to 37 % high).
+
+Slower phase-line drivers and the supply ramp
+---------------------------------------------
+The phase-line drivers were resized to their loads (an eighth of the width on p1, p2, p2d and p2db, a quarter
+on p1b, p2b, p1d and p1db), which kept every clock generator row (shortest gap 2.83 ns at ff_cold, edges at
+most 0.78 ns) and took 12.5 % of the Newton iterations from a 40-cycle run at the landed setting. Under the
+guided trapezoidal setting it saved 5.5 % of the points and no iterations, and the gear setting at reltol =
+3e-4, which had never stopped with the landed drivers, stopped on the supply ramp at ss_cold with din =
+-0.5 (0.758 us, node vdd) three times, in the guide's first run of the deck. The landed drivers are kept
+(Simulation cost, Phase-line drivers).
 
 Held operating point at ss_cold
 -------------------------------

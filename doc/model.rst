@@ -71,8 +71,8 @@ Parameters
        the incremental gain has fallen to a tenth of its value near zero, the smaller of the two directions
    * - phase times
      - Tt, Ts
-     - from the clock generator in the p2 settling run of ``held.inc``: p2d on until p2b off, and p1d on until
-       p1b off, each edge at 10 % of the supply from its off level
+     - from the clock generator in the settling run of ``held.inc``, over the last clock cycle before the hold
+       in p2: p2d on until p2b off, and p1d on until p1b off, each edge at 10 % of the supply from its off level
    * - noise a sample
      - n
      - ``noise.sp`` in both phases: the noise across the sampling capacitors in p1 and p2 added, and the in-band

@@ -37,7 +37,7 @@ Before the transient, the bench measures the model's parameters at its own corne
 simulations of the model bench (``benches/model_blocks.py``, described in :doc:`model`), in its own run
 folder. ``model_decisions`` then runs ``model/loop.py`` with those parameters for 256 cycles at u = din from
 the read state. Noise and supply ripple are left out of this run, because the transistors are silent in a
-transient and their rail is clean.
+transient and their rail is clean, so the bench does not measure the sampled noise or the supply coupling.
 
 Figures
 -------

@@ -266,6 +266,67 @@ at din = 0.3 and keeps five vectors. Its run at tt (``build/agree/tt``, OTA1 ext
 and took 1152 s, with 167373 accepted and 67667 rejected points, and the figures of ``reduced_tt`` above. The
 two decks differ only in din and in the vectors they keep, so the 2 % between them comes from the input.
 
+Held-phase and psrr transients
+------------------------------
+Each held-phase bench (ota1_ol, ota2_ol, bias, both loop benches, noise, and model and agree through
+``benches/model_blocks.py``) first runs sixteen clock cycles from the supply ramp and takes the end state as a
+.nodeset for its operating point. Only the operating point that direct iteration reaches from there enters the
+figures, so this transient now integrates with trapezoidal at reltol = 5e-4 and a 10 ns step limit, where it
+used gear at 3e-4 and 2 ns; the held analyses keep the options of ``held.inc``. The benches that need both
+phases take them from one run: its last p2 lasts a whole period, at whose end the p2 state is read, and the
+clock then rises for half a period of p1. The comparator is held in reset in these decks, and the psrr deck
+has none, so no decision starts at a p1 edge and neither deck needs the time-step guide of
+``modulator_dc.inc``. A guide 1 ns ahead of each p1 edge, with the lags of the tt run, added points in both
+(4778 to 5117 time points for the settle run at tt, 2593 to 3122 for psrr at tt and reltol = 5e-4). Trapezoidal at reltol = 1e-3 stopped on the supply ramp at
+x_slow_bcs (0.49 us, node vdd); at 5e-4 the settle run went through at all eight corners.
+
+The model reads its transfer and sample times from the phase edges of its settle run. Trapezoidal integration
+put two to five points on each 0.5 ns edge and read both times 0.21 and 0.28 ns long at ss_cold, against a
+reference at gear, reltol = 1e-4 and a 0.5 ns step, so that run keeps gear at 3e-4 (with the 10 ns limit,
+within 0.02 ns of the reference). The psrr deck runs trapezoidal at its own reltol of 3e-4 with a 10 ns step
+limit in place of 5 ns: at 5e-4 the held level of x1 moved by up to 1.9 mV at ss_cold. The agree bench no
+longer measures the sampled noise or the supply coupling, which its quiet model does not use.
+
+Every printed figure of ota1_ol, ota2_ol, bias, both loop benches and noise came out the same to its last
+printed digit at tt, ss_cold, ss_hot, ff_cold and x_fast_hot_low (OTA1 extracted). psrr moved by at most
+0.04 dB and the held x1 level by at most 0.7 mV (three samples at each sign-off corner, and samples 12 and 20
+at ss_cold). In the model bench at its four corners, the transfer and sample times moved by at most 0.01 ns,
+hvdd by at most 0.2 %, the supply rejection by at most 0.015 dB and the supply spur by at most 0.03 dB, and
+every other figure stayed.
+
+Each bench at tt was run in both trees at the same time, on the extracted OTA1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU time before
+     - CPU time after
+   * - ota1_ol
+     - 77 s
+     - 38 s
+   * - ota2_ol
+     - 86 s
+     - 50 s
+   * - bias
+     - 78 s
+     - 41 s
+   * - ota1_loop
+     - 177 s
+     - 59 s
+   * - ota2_loop
+     - 153 s
+     - 52 s
+   * - noise
+     - 162 s
+     - 53 s
+   * - model
+     - 268 s
+     - 156 s
+   * - psrr, three samples
+     - 90 s
+     - 63 s
+
 CI time
 -------
 One run of ``.ci/run`` on a clean clone of commit f0548bc with an empty HOME took 66.8 minutes of wall time on

@@ -223,3 +223,23 @@ def test_model_decisions_leave_out_noise_and_ripple():
     ideal = agree.model_decisions(IDEAL, inputs, 0.05, -0.02)
     noisy = dataclasses.replace(IDEAL, noise=0.05, supply_to_x1=0.5, supply_to_input=0.5)
     assert list(agree.model_decisions(noisy, inputs, 0.05, -0.02)) == list(ideal)
+
+
+def test_agree_measures_the_quiet_model_only(tmp_path, monkeypatch, capsys):
+    states, decisions = ideal_run()
+    table = write_run(tmp_path / "agree.txt", states, decisions)
+    asked = []
+
+    def measure(folder, notes=None, quiet=False):
+        asked.append(quiet)
+        return IDEAL
+
+    monkeypatch.setattr(agree.model_blocks, "measure", measure)
+    monkeypatch.setattr(agree, "simulate", lambda folder, header, netlist: table)
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_VREFP": str(VREFP),
+                        "SIGNOFF_VREFN": str(VREFN), "SIGNOFF_FCLK": "2.56e6", "SIGNOFF_HEADER": "header.spice",
+                        "SIGNOFF_NETLIST": "cells.spice"}.items():
+        monkeypatch.setenv(name, value)
+    agree.main()
+    assert asked == [True]
+    assert "density_diff = 0.000000" in capsys.readouterr().out

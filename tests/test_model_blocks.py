@@ -178,3 +178,57 @@ def test_phase_times_of_a_stopped_clock_fail(tmp_path):
     path.write_text("time p1b p1d p2b p2d\n0 1.2 0 1.2 0\n1e-6 1.2 0 1.2 0\n")
     with pytest.raises(Exception):
         model_blocks.phase_times(str(tmp_path), 1.2, 1 / 2.56e6, ".param fclk=2560000.0\n")
+
+
+def fake_blocks(monkeypatch, tmp_path):
+    """Stands in for every block simulation of measure(), and returns the names of those that ran."""
+    ran = []
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER + ".param fclk=2560000.0\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+    def block(name, value):
+        def run(*args, **kwargs):
+            ran.append(name)
+            if name == "settle":
+                ran.extend(args[4:])
+            return value
+        return run
+
+    monkeypatch.setattr(model_blocks.held, "settle", block("settle", ({"p1": "p1.nodeset", "p2": "p2.nodeset"}, "work")))
+    monkeypatch.setattr(model_blocks, "phase_times", block("phase_times", (180e-9, 170e-9)))
+    monkeypatch.setattr(model_blocks, "open_loop", block("open_loop", (3000.0, 25e6)))
+    monkeypatch.setattr(model_blocks, "crossover", block("crossover", 8e6))
+    monkeypatch.setattr(model_blocks, "swings", block("swings", (0.8, 0.7)))
+    monkeypatch.setattr(model_blocks, "slews", block("slews", (20e6, 15e6)))
+    monkeypatch.setattr(model_blocks, "sampled_noise", block("sampled_noise", (40e-6, 1.6e-9)))
+    monkeypatch.setattr(model_blocks, "supply_coupling", block("supply_coupling", (2e-3, 0.25, 7)))
+    return ran
+
+
+def test_measure_takes_noise_and_supply_coupling(monkeypatch, tmp_path):
+    ran = fake_blocks(monkeypatch, tmp_path)
+    notes = {}
+    found = model_blocks.measure(str(tmp_path), notes)
+    assert ran.count("settle") == 1 and "sampled_noise" in ran and "supply_coupling" in ran
+    # one run holds both phases, and the phase times are read from its edges
+    assert set(ran[ran.index("settle") + 1]) == {"p1", "p2"} and model_blocks.held.EDGE_OPTIONS in ran
+    assert found.noise == pytest.approx(40e-6)
+    assert found.supply_to_x1 == pytest.approx(2e-3)
+    assert found.supply_to_input == pytest.approx(8e-3)
+    assert notes["psrr_seed"] == 7 and notes["psrr_signal_gain"] == pytest.approx(0.25)
+    assert found.transfer_time == pytest.approx(180e-9) and found.sample_time == pytest.approx(170e-9)
+
+
+def test_quiet_measure_runs_no_noise_or_psrr(monkeypatch, tmp_path):
+    ran = fake_blocks(monkeypatch, tmp_path)
+    notes = {}
+    found = model_blocks.measure(str(tmp_path), notes, quiet=True)
+    assert "sampled_noise" not in ran and "supply_coupling" not in ran
+    assert found.noise == 0 and found.supply_to_x1 == 0 and found.supply_to_input == 0
+    assert "psrr_seed" not in notes and notes["ota1_gbw_hz"] == pytest.approx(25e6)
+    loud = model_blocks.measure(str(tmp_path))
+    assert (found.gain1, found.bandwidth1, found.slew2, found.swing1) == (loud.gain1, loud.bandwidth1, loud.slew2, loud.swing1)

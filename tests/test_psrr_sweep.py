@@ -12,7 +12,7 @@ import psrr_sweep  # noqa: E402
 DECK = """* psrr
 .param fripple=1meg tref=4.25u tvdd=7.25u aref=10m avdd=20m
 .control
-tran 2n 9.75u 0 5n uic
+tran 2n 9.75u 0 10n uic
 .endc
 """
 
@@ -38,18 +38,25 @@ def test_windows_hold_whole_periods(frequency):
 def test_deck_moves_the_tone_and_the_run():
     text = psrr_sweep.deck(DECK, 100e3)
     assert "fripple=100000 " in text and "tvdd=3.425e-05 " in text
-    assert "tran 2n 5.485e-05 0 5e-09 uic" in text
+    assert "tran 2n 5.485e-05 0 1e-08 uic" in text
     assert "1meg" not in text
     # 50 points a period at 10 MHz
     assert "0 2e-09 uic" in psrr_sweep.deck(DECK, 10e6)
 
 
 @pytest.mark.parametrize("broken", [DECK.replace("fripple=1meg", "fripple=2meg"),
-                                    DECK.replace("tran 2n 9.75u 0 5n uic", "tran 2n 9u 0 5n uic"),
-                                    DECK + "tran 2n 9.75u 0 5n uic\n"])
+                                    DECK.replace("tran 2n 9.75u 0 10n uic", "tran 2n 9u 0 10n uic"),
+                                    DECK + "tran 2n 9.75u 0 10n uic\n"])
 def test_deck_without_its_lines_fails(broken):
     with pytest.raises(psrr_sweep.BadSweep):
         psrr_sweep.deck(broken, 1e6)
+
+
+def test_bench_deck_has_the_lines_that_the_sweep_moves():
+    with open(os.path.join(ROOT, "benches", "psrr.sp")) as stream:
+        text = psrr_sweep.deck(stream.read(), 2e6)
+    assert "fripple=2000000 " in text
+    assert "\ntran 2n 9.35e-06 0 1e-08 uic\n" in text and "tvdd=6.75e-06 " in text
 
 
 def table(frequency, signal_gain, supply_gain):
