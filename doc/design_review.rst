@@ -187,10 +187,10 @@ points of the same schematics.
      - moderate
      - A time-step guide: the first run of each deck measures when the p1 driver chain switches, and three
        bench-only pulse sources put six breakpoints across it at each edge, so trapezoidal integration at
-       reltol = 5e-4 runs through (TBD of 19 runs at the sign-off corners and crossings). The counted window
-       starts at cycle 24 and the runs end at 280 cycles. The held-phase settle runs and psrr integrate with
-       trapezoidal, one settle run serves both phases, and agree no longer measures the noise and supply
-       coupling that its quiet model does not use. Resized phase-line drivers were measured and not kept
-       (``doc/simulation_cost.rst``).
-     - the CPU time of mod_dc side by side with the landed deck (TBD), the accuracy runs against a reference
-       at reltol = 1e-4 and a 1 ns step at tt and ss_cold, CI's time by bench
+       reltol = 5e-4 ran through in all 19 runs of mod_dc at the sign-off corners and crossings and in agree at
+       the four sign-off corners. The counted window starts at cycle 24 and the runs end at 280 cycles. The
+       held-phase settle runs and psrr integrate with trapezoidal, one settle run serves both phases, and
+       agree no longer measures the noise and supply coupling that its quiet model does not use. Resized
+       phase-line drivers were measured and not kept (``doc/simulation_cost.rst``).
+     - the CPU time of mod_dc side by side with the landed deck (852 s against 1742 s at tt), the accuracy runs
+       against a reference at reltol = 1e-4 and a 1 ns step at tt and ss_cold, CI's time by bench

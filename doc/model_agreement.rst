@@ -2,14 +2,14 @@ Model agreement
 ===============
 
 The agree bench compares the transistors of the whole modulator with the Python model on the density of the
-bitstream at a DC input of +0.3 of full scale. Both are counted over the same 256 cycles (64 to 319), and the
-model starts from the integrator states that the transistors reach at the start of cycle 64, so start-up
+bitstream at a DC input of +0.3 of full scale. Both are counted over the same 256 cycles (24 to 279), and the
+model starts from the integrator states that the transistors reach at the start of cycle 24, so start-up
 counts in neither. The row model_agreement holds the difference to at most 0.02 at every corner.
 
 The bench
 ---------
 ``benches/agree.py`` is a command bench. It runs ``benches/agree.sp`` on the corner's models and cells, the
-same circuit, tolerances and 320-cycle transient from the supply ramp as mod_dc (both decks include
+same circuit, tolerances and 280-cycle transient from the supply ramp as mod_dc (both decks include
 ``benches/modulator_dc.inc``) with din = 0.3, and keeps only dout and the four integrator outputs. The model
 is given the din that the deck sets.
 
@@ -22,12 +22,12 @@ The transistor run is read as follows:
      - where it is read
    * - decision of cycle k
      - dout against vdd / 2, three quarters of a period after the rising clock edge of cycle k, as in mod_dc
-   * - x1 and x2 at the start of cycle 64
-     - 5 ns before the rising clock edge of cycle 64, at the end of the p2 of cycle 63
+   * - x1 and x2 at the start of cycle 24
+     - 5 ns before the rising clock edge of cycle 24, at the end of the p2 of cycle 23
    * - units of x1 and x2
      - differential output divided by the reference span vrefp - vrefn (0.6 V)
 
-The comparator takes the decision of cycle 64 from the x2 read there, and the model's step likewise decides on
+The comparator takes the decision of cycle 24 from the x2 read there, and the model's step likewise decides on
 the state before it updates it, so the read state and the first counted decision belong together. One model
 unit of either state is 0.6 V differential because the unit capacitors of sc1 and sc2 give Cs1/Ci1 = a1 =
 1/4, Cs2x/Ci2 = c2 = 1/2 and Cs2d/Ci2 = a2 = 1/4. ``tests/test_agree.py`` checks these ratios against the

@@ -1,19 +1,278 @@
 Simulation cost
 ===============
 
-The mod_dc bench simulates the whole modulator on transistors for 320 clock cycles (127 us) from a supply
-ramp, and is the longest bench of the project. Its deck integrates with gear at reltol = 3e-4, abstol = 1e-10,
-vntol = 1e-5, trtol = 7 and a 5 ns maximum step. The deck keeps only the vectors that ``mod_dc.py`` reads,
-and prints ngspice's own statistics (``rusage all``) into each run's log.
+The mod_dc and agree benches simulate the whole modulator on transistors from a supply ramp: 2 us of ramp and
+idle clock, then 280 clock cycles (111.4 us), of which cycles 24 to 279 are counted. They share the circuit,
+tolerances and time step of ``benches/modulator_dc.inc``, and are the longest runs of the project. The deck
+integrates with trapezoidal at reltol = 5e-4, abstol = 1e-10, vntol = 1e-5, trtol = 7 and a 5 ns maximum
+step, with a time-step guide over the p1 driver chain. It keeps only the vectors that the post-processing
+reads, and prints ngspice's own statistics (``rusage all``) into each run's log.
 
-Every figure below is from the schematic, at din = 0.5, on the merged cells (OTA1 and the integrator 1
-capacitors doubled). Each run was one ngspice thread started by ``signoff sim`` with its folder under
-``build/simcost/``, and its CPU time is the user time that ``/usr/bin/time -v`` gave for the whole command
-(netlisting and post-processing add about 2 s). The machine was shared with other work, so only runs made at
-the same time compare closely.
+ngspice evaluates the kit's PSP model through OSDI at every Newton iteration, with no bypass, so the CPU time
+of a run follows its Newton iterations closely. Reruns of one deck on one machine vary by several percent in
+CPU time under load, so the tables below compare runs made side by side, and give time points and iterations,
+which do not vary.
+
+Time-step guide
+---------------
+Every setting looser than gear at reltol = 3e-4 stopped with "timestep too small" at node vdd, and every stop
+of a guided run fell within 0.6 ns of the moment that the p1 driver chain switches, at either edge of p1: a
+step that jumps the chain diverges, because the kit's device model has no voltage limiting and ngspice retries
+from the diverged iterate (Design failures, Looser tolerances stop the modulator transient, and Looser
+tolerances stop at the p1 driver chain). The guide keeps every step there short. Three bench-only pulse
+sources, each on a node of its own with a 1 MOhm load, put their corners, which are breakpoints, at six
+instants an edge: from 0.3 ns before p1shift crosses mid-supply, evenly to 0.3 ns after p1 crosses it. After
+each breakpoint ngspice starts again with a tenth of the distance to the next one, so no step inside the
+window exceeds about 0.1 ns.
+
+p1 lags the clock by 9.2 ns at ff_cold to 19.7 ns at ss_hot, and the chain starts about 1 ns ahead of it, so
+the times cannot be typed into the deck. Each run first simulates to 0.7 of a period after the first clock
+edge with the landed gear setting, measures the four crossings there, sets the pulse sources with ``alter``,
+and then runs the whole deck from the start. The first run costs about 3 % of the iterations and prints a
+line ``guide: p1 rises ... ns after the rising clock edge and falls ... ns after the falling one``, with the
+measured lags. A failed measurement leaves an undefined vector and an ngspice error, which fails the run.
+
+Counted window
+--------------
+Start-up, from the supply reaching 90 % until both OTAs' output common modes stay within 30 mV of vcm at the
+phase ends, took at most 14 cycles after the first clock edge (x_slow_cold, din = +0.5). At the three
+crossings where a common mode settles outside that band (x_fast_hot_low, x_fast_wcs and x_slow_bcs, Crossings)
+both common modes are within 30 mV of their own final levels 3.5 to 10.5 cycles after the first edge. The
+window therefore starts at cycle 24, ten cycles after the latest start-up, and the runs end with the 256
+counted cycles (280 in all, where they ran 320). The model's start in agree is read at the same cycle. The
+start-up figures come from the 19 runs of mod_dc in set ``m7``, at din = -0.5 and +0.5.
+
+Phase-line drivers
+------------------
+The phase-line drivers were sized to their loads (an eighth of today's width on p1, p2, p2d and p2db, a
+quarter on p1b, p2b, p1d and p1db), which kept every clock generator row at the eight corners (shortest gap
+2.83 ns at ff_cold, the slowest edge 0.78 ns at ss_hot, 4.94 uA at tt) and moved OTA1's settling by less
+than 0.5 ns. Run side by side over 40 cycles at tt, the resized drivers took 15.0 % of the points and 12.5 %
+of the iterations from the landed setting (``hclk_oldland`` against ``hclk_newland``), but only 5.5 % of the
+points and 0.1 % of the iterations from the guided trapezoidal setting (``hclk_old40``, ``hclk_new40``). They
+also made the gear setting stop on the supply ramp at ss_cold with din = -0.5 (Design failures, Slower
+phase-line drivers and the supply ramp), so the landed drivers are kept.
+
+Progress of make run
+--------------------
+mod_dc pauses every 8000 time points (``stop after``) and prints ``progress: T of 111.375 us simulated``
+before it resumes, and ``make run`` shows those lines while the run goes on. Pausing does not change the
+solution: a deck with the pauses and the same deck without them stopped at the same two instants, to six
+digits (73.4972 and 84.0446 us, an earlier guide at tt with din = -0.5 and +0.5, sets ``matrix`` and
+``noprog``).
+
+Attempts
+--------
+The guide was reached in these steps. Each was a scratch copy of the mod_dc deck with OTA1 extracted, run by
+ngspice outside the sign-off (named runs) or through ``signoff sim`` (named sets of runs), at din = +0.5
+unless given. Iterations are ngspice's count for the whole run, the guide's first run included; the landed
+deck needs 106897 over 40 cycles at tt (``c40_landed``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - setting
+     - result
+     - runs
+   * - trapezoidal, reltol = 1e-3, a breakpoint 1 ns ahead of each p1 edge, measured by a first run
+     - 40 cycles ran at tt, ss_cold, ss_hot and ff_cold, 53630 iterations at tt; gear at 1e-3 took 83010
+     - ``c40_trap10``, ``d40_gear``
+   * - the same over 280 cycles, 0.5 ns ahead
+     - ran at ss_cold (both signs), ff_cold, x_fast_wcs and x_slow_bcs (-0.5); stopped at ss_hot with
+       din = -0.5 at the p2d edge of cycle 24
+     - ``L_*``
+   * - with trtol = 20, reltol = 1.5e-3 or 2e-3, or a 20 ns maximum step
+     - stopped within 40 cycles at tt, ss_cold or ff_cold; the 20 ns step on the supply ramp at ss_cold
+     - ``e1`` to ``e6``, ``f3`` to ``f6``, ``d40_r2``
+   * - breakpoints ahead of every edge of p1, p2, p1d and p2d
+     - 69055 iterations over 40 cycles at tt; stopped at ss_hot (-0.5) in cycle 55 at a p1 edge
+     - ``d40_all``, ``M_all1``
+   * - trapezoidal damped toward gear (xmu = 0.3 or 0.4)
+     - stopped at ss_hot (-0.5)
+     - ``N1_xmu3``, ``N2_xmu4``
+   * - gear at reltol = 1e-3 with the p1 breakpoint, 280 cycles
+     - ran at ss_hot (-0.5) with 490537 iterations
+     - ``N3_gear``
+   * - trapezoidal at reltol = 5e-4, a breakpoint 1 ns ahead
+     - ran at ss_hot (-0.5), 393555 iterations; with the resized drivers it stopped at tt in cycle 156, 0.4 ns
+       before p1's mid-swing
+     - ``M_p1r5``, ``P_tt_r5_l1``
+   * - two breakpoints an edge, 0.3 ns before the chain starts and at p1's mid-swing
+     - at reltol = 1e-3 the scratch runs went through at tt, ss_cold and ss_hot (281000 to 296000
+       iterations), but the deck stopped in 11 of 19 runs of the sign-off corners and crossings (resized
+       drivers); at 5e-4, with the landed drivers, 3 of the first 10 runs stopped
+     - ``Q2``, ``Q5``, ``Q6``, sets ``matrix``, ``m6``
+   * - a lower charge tolerance (chgtol = 1e-15) with the two breakpoints
+     - 382085 iterations at reltol = 1e-3 against 384881 without it at 5e-4; at 2e-3 x2's peak read 9 % high
+     - ``X1``, ``X3``, ``Q1``
+   * - a 1 GHz to 3.5 GHz sinusoid on a bench capacitor, gated around the p1 rise, which holds the step near
+       40 ps there
+     - ran at ss_cold and ss_hot but stopped twice at tt at the p1 fall, which it did not cover
+     - ``W1`` to ``W4``
+   * - six breakpoints an edge, reltol = 5e-4 (the deck)
+     - every one of the 19 runs of mod_dc at the sign-off corners and crossings, and agree at the four
+       sign-off corners, went through; 388000 to 435000 iterations a run
+     - sets ``m7``, ``m9``
+   * - the deck with a 10 ns maximum step and its first run on the first clock edge
+     - stopped on the supply ramp at ss_cold (+0.5, 0.50 us)
+     - set ``m10``
+
+Looser settings also lose accuracy before they stop. Against the reference at tt, reltol = 1e-3 read x2's peak
+4.3 % high (``Q2``), and at 2e-3 the comparator decided wrongly and x1's peak read 17 to 37 % high (``R1``,
+``W5``).
+
+Time
+----
+The landed deck (320 cycles, gear at reltol = 3e-4) and the deck above were run at the same time at tt with
+din = 0.5, each as one ngspice thread started by ``signoff sim`` on an otherwise idle machine, OTA1
+extracted (sets ``side/landed_tt`` and ``side/new_tt``). CPU time is the user time of the whole command:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - CPU time
+     - accepted points
+     - rejected points
+     - iterations
+   * - landed
+     - 1742 s
+     - 167373
+     - 67667
+     - 841453
+   * - guided, 280 cycles
+     - 852 s
+     - 85608
+     - 23583
+     - 426594
+
+The guided deck takes 49 % of the landed deck's CPU time. The 19 runs of set ``m7`` needed 388000 to 435000
+iterations each (ff_cold the most), against 841453 for the landed deck at tt. Of its 299 accepted points a
+cycle at tt, 80 lie in the two guide windows and 55 are held to the 5 ns maximum step. The machine of these
+runs evaluates an iteration in about 2.0 ms, where the earlier runs below took about 1.4 ms, so only runs
+made side by side compare.
+
+``make run`` (tt, din = 0.3) took 897 s of wall time and 900 s of CPU on a fresh clone, layout included.
+
+Accuracy
+--------
+Reference runs used the landed deck's circuit over 280 cycles at gear, reltol = 1e-4 and a 1 ns maximum
+step, at din = 0.5 (``REF2_tt``, 1101102 iterations, and ``REF2_sc``, 1132291). They are compared by
+``python3 benches/mod_dc.py --compare REFERENCE RUN FCLK``, which reports the density over the counted
+window, both start-up times, each integrator's peak over the window (of the whole waveform, and of the
+settled values 5 ns before each clock edge), the first cycle whose decision differs and x2 at that edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run against its reference
+     - density
+     - start-up
+     - x1 peak, settled
+     - x2 peak, settled
+     - first differing cycle, differing in the window
+   * - guided deck, tt (``m7``)
+     - 0.5 and 0.5
+     - 3.8294 and 4.0247 us
+     - +0.35 %, +0.32 %
+     - -0.26 %, +0.67 %
+     - 129, 50 of 256
+   * - guided deck, ss_cold (``m7``)
+     - 0.5 and 0.5
+     - 6.1731 and 5.9778 us
+     - +0.06 %, -0.01 %
+     - +0.34 %, -0.00 %
+     - 193, 16 of 256
+   * - landed deck, tt (``side/landed_tt``)
+     - 0.5 and 0.5
+     - 3.8294 and 3.8294 us
+     - +0.12 %, +0.02 %
+     - -0.17 %, -0.56 %
+     - 137, 20 of 256
+
+Start-up differs by half a cycle at both corners, where it is read at phase ends. At tt the guided run
+decides as the reference does up to cycle 129, but x1 drifts by about 9 uV a cycle (1.2 mV by cycle 128, 0.3 %
+of its peak), and with the same decisions x2 integrates the drift to 32.5 mV by cycle 129. There the
+reference's x2 is -20.4 mV and the run's +12.2 mV, so the two decide differently and part from then on. At
+ss_cold the drift is smaller (x1 within 0.22 mV and x2 within 2.3 mV by cycle 129), and they part at cycle
+193, where x2 is +1.7 mV in the reference and -9.5 mV in the run. At din = 0.5 the loop repeats a short
+pattern, so a small difference in charge moves the cycles at which x2 comes near zero without changing the
+count of each decision over the window. The landed deck parts from the reference in the same way at cycle
+137, where the reference's x2 is -0.17 mV.
+
+Held-phase and psrr transients
+------------------------------
+Each held-phase bench (ota1_ol, ota2_ol, bias, both loop benches, noise, and model and agree through
+``benches/model_blocks.py``) first runs sixteen clock cycles from the supply ramp and takes the end state as a
+.nodeset for its operating point. Only the operating point that direct iteration reaches from there enters the
+figures, so this transient now integrates with trapezoidal at reltol = 5e-4 and a 10 ns step limit, where it
+used gear at 3e-4 and 2 ns; the held analyses keep the options of ``held.inc``. The benches that need both
+phases take them from one run: its last p2 lasts a whole period, at whose end the p2 state is read, and the
+clock then rises for half a period of p1. The comparator is held in reset in these decks, and the psrr deck
+has none, so no decision starts at a p1 edge and neither deck needs the time-step guide of
+``modulator_dc.inc``. A guide 1 ns ahead of each p1 edge, with the lags of the tt run, added points in both
+(4778 to 5117 time points for the settle run at tt, 2593 to 3122 for psrr at tt and reltol = 5e-4). Trapezoidal at reltol = 1e-3 stopped on the supply ramp at
+x_slow_bcs (0.49 us, node vdd); at 5e-4 the settle run went through at all eight corners.
+
+The model reads its transfer and sample times from the phase edges of its settle run. Trapezoidal integration
+put two to five points on each 0.5 ns edge and read both times 0.21 and 0.28 ns long at ss_cold, against a
+reference at gear, reltol = 1e-4 and a 0.5 ns step, so that run keeps gear at 3e-4 (with the 10 ns limit,
+within 0.02 ns of the reference). The psrr deck runs trapezoidal at its own reltol of 3e-4 with a 10 ns step
+limit in place of 5 ns: at 5e-4 the held level of x1 moved by up to 1.9 mV at ss_cold. The agree bench no
+longer measures the sampled noise or the supply coupling, which its quiet model does not use.
+
+Every printed figure of ota1_ol, ota2_ol, bias, both loop benches and noise came out the same to its last
+printed digit at tt, ss_cold, ss_hot, ff_cold and x_fast_hot_low (OTA1 extracted). psrr moved by at most
+0.04 dB and the held x1 level by at most 0.7 mV (three samples at each sign-off corner, and samples 12 and 20
+at ss_cold). In the model bench at its four corners, the transfer and sample times moved by at most 0.01 ns,
+hvdd by at most 0.2 %, the supply rejection by at most 0.015 dB and the supply spur by at most 0.03 dB, and
+every other figure stayed.
+
+Each bench at tt was run in both trees at the same time, on the extracted OTA1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU time before
+     - CPU time after
+   * - ota1_ol
+     - 77 s
+     - 38 s
+   * - ota2_ol
+     - 86 s
+     - 50 s
+   * - bias
+     - 78 s
+     - 41 s
+   * - ota1_loop
+     - 177 s
+     - 59 s
+   * - ota2_loop
+     - 153 s
+     - 52 s
+   * - noise
+     - 162 s
+     - 53 s
+   * - model
+     - 268 s
+     - 156 s
+   * - psrr, three samples
+     - 90 s
+     - 63 s
+
+CI time
+-------
+TBD
+
+Earlier decks
+-------------
+The sections below record the landed deck and the attempts made on it, on the schematic unless they say
+otherwise, with folders under ``build/`` of those runs.
 
 Where the time goes
--------------------
+~~~~~~~~~~~~~~~~~~~
 The deck as landed, at tt (run ``landed_tt``), took 954 s of CPU. It needed 184017 accepted and 78953 rejected
 time points (575 accepted points a cycle, 30 % of all points rejected) and 923196 Newton iterations, 3.5 a
 point. Device evaluation took 88 % of the time, factoring 7 % and solving 1.5 %. Saving every node held
@@ -49,7 +308,7 @@ maximum step. The supply ramp took 481 points, and the 64 cycles before the coun
 points, which the plan's window requires.
 
 Settings tried
---------------
+~~~~~~~~~~~~~~
 Every setting that loosened the time step stopped with "timestep too small" and trouble at node vdd, each
 time while a phase driver switched. The runs were made at tt:
 
@@ -125,8 +384,8 @@ moved the first differing decision from cycle 137 to cycle 25 (``c2.tt``, 926 s 
 landed deck). It was not kept.
 
 Time
-----
-The landed deck and the current deck were run at the same time at tt:
+~~~~
+The landed deck and a trimmed deck that keeps fewer vectors were run at the same time at tt:
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +404,7 @@ The landed deck and the current deck were run at the same time at tt:
      - 923196
      - 1.84 GB
      - ``landed_tt2``
-   * - current
+   * - trimmed
      - 945 s
      - 184017
      - 78953
@@ -153,17 +412,15 @@ The landed deck and the current deck were run at the same time at tt:
      - 0.23 GB
      - ``new_tt2``
 
-CPU time is user plus system time. The current deck differs from the landed one only in the vectors that it
+CPU time is user plus system time. The trimmed deck differs from the landed one only in the vectors that it
 keeps, so both solve the same time points and give the same figures, and it saves 1 % of the CPU time and
 seven eighths of the memory. It does not reach the third of the landed CPU time that the design review asked for. That needs
 about three times fewer points, which only a looser time step gives, and every looser time step stopped.
 
 Accuracy
---------
-Reference runs used the same deck at reltol = 1e-4 with a 1 ns maximum step. The comparison is made by
-``python3 benches/mod_dc.py --compare REFERENCE RUN FCLK``, which reports the first cycle whose decision
-differs, the differing decisions in the counted window (cycles 64 to 319), each integrator's peak
-differential output in the window, and x2 at the decision edge of the first differing cycle.
+~~~~~~~~
+Reference runs used the same deck at reltol = 1e-4 with a 1 ns maximum step, over 320 cycles with the window
+at cycles 64 to 319, compared by the script of that time.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +455,7 @@ differential output in the window, and x2 at the decision edge of the first diff
      - 206.47 and 211.47 mV (+2.4 %)
 
 The density over the window is 0.5 in every run at tt, and the reference and the landed deck read the same
-start-up time (3.6341 us). The current deck solves the same points as the landed one (``new_tt2`` and
+start-up time (3.6341 us). The trimmed deck solves the same points as the landed one (``new_tt2`` and
 ``landed_tt2``), so the landed row holds for it. At tt the integrator peaks agree within 2 %. The decisions do not agree bit for bit,
 even for the landed deck. Sampled at each rising clock edge, x2 of the landed deck drifts away from the
 reference by a growing amount (0.85 mV within the first 32 cycles, 9.1 mV by cycle 127, and x1 by
@@ -206,21 +463,21 @@ reference by a growing amount (0.85 mV within the first 32 cycles, 9.1 mV by cyc
 the loop repeats a short pattern, so a small difference in integrator charge moves the cycles at which
 x2 comes close to zero. Whether the reference itself has converged was not checked with a tighter run.
 
-At ss_cold the current deck (run ``new_ss_cold``, 1624 s of CPU, 302294 accepted and 139984 rejected points)
+At ss_cold the trimmed deck (run ``new_ss_cold``, 1624 s of CPU, 302294 accepted and 139984 rejected points)
 and its reference (``dc_ref.ss_cold``, 2387 s) part during start-up, at cycle 7, where x2 differs by 0.6 V.
 Both read a density of 0.5 and a start-up of 126.09 us, but the x1 peak in the window differs by 14.6 %, so
 the deck misses the 2 % accuracy aim at ss_cold.
 
 Supply resistance and the extracted OTA1
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Because every stop named node vdd, the 1 Ohm bench resistance between the supply source and vdd was lowered to
-1 mOhm in a scratch copy of the current deck. With the landed tolerances it ran through at tt in 985 s of CPU,
+1 mOhm in a scratch copy of the trimmed deck. With the landed tolerances it ran through at tt in 985 s of CPU,
 with the same figures (density 0.5, start-up 3.63 us, 0.530 mW). With reltol = 1e-3 it stopped at 45.4 us
 with trouble at node vdd as before. Neither was run beside the landed deck. The supply resistance is
 therefore not the cause.
 
 The extracted OTA1
-------------------
+~~~~~~~~~~~~~~~~~~
 Magic extracts every finger of OTA1 as its own transistor, 342 where the schematic has 48, and the benches
 first simulated that netlist. They now simulate it with the parallel fingers merged (55 transistors,
 ``layout/reduce.py``, described in the layout notes). Both netlists were run side by side at tt with din =
@@ -258,7 +515,7 @@ deck above missed. These two runs shared the machine with other simulations, so 
 comparable with each other only.
 
 The agree bench
----------------
+~~~~~~~~~~~~~~~
 The agree bench runs the circuit, tolerances and time step of mod_dc (the shared ``benches/modulator_dc.inc``)
 at din = 0.3 and keeps five vectors. Its run at tt (``build/agree/tt``, OTA1 extracted) took 1173 s of CPU
 (user time of the whole command), with 168759 accepted and 67777 rejected points, 848970 iterations and
@@ -266,99 +523,3 @@ at din = 0.3 and keeps five vectors. Its run at tt (``build/agree/tt``, OTA1 ext
 and took 1152 s, with 167373 accepted and 67667 rejected points, and the figures of ``reduced_tt`` above. The
 two decks differ only in din and in the vectors they keep, so the 2 % between them comes from the input.
 
-Held-phase and psrr transients
-------------------------------
-Each held-phase bench (ota1_ol, ota2_ol, bias, both loop benches, noise, and model and agree through
-``benches/model_blocks.py``) first runs sixteen clock cycles from the supply ramp and takes the end state as a
-.nodeset for its operating point. Only the operating point that direct iteration reaches from there enters the
-figures, so this transient now integrates with trapezoidal at reltol = 5e-4 and a 10 ns step limit, where it
-used gear at 3e-4 and 2 ns; the held analyses keep the options of ``held.inc``. The benches that need both
-phases take them from one run: its last p2 lasts a whole period, at whose end the p2 state is read, and the
-clock then rises for half a period of p1. The comparator is held in reset in these decks, and the psrr deck
-has none, so no decision starts at a p1 edge and neither deck needs the time-step guide of
-``modulator_dc.inc``. A guide 1 ns ahead of each p1 edge, with the lags of the tt run, added points in both
-(4778 to 5117 time points for the settle run at tt, 2593 to 3122 for psrr at tt and reltol = 5e-4). Trapezoidal at reltol = 1e-3 stopped on the supply ramp at
-x_slow_bcs (0.49 us, node vdd); at 5e-4 the settle run went through at all eight corners.
-
-The model reads its transfer and sample times from the phase edges of its settle run. Trapezoidal integration
-put two to five points on each 0.5 ns edge and read both times 0.21 and 0.28 ns long at ss_cold, against a
-reference at gear, reltol = 1e-4 and a 0.5 ns step, so that run keeps gear at 3e-4 (with the 10 ns limit,
-within 0.02 ns of the reference). The psrr deck runs trapezoidal at its own reltol of 3e-4 with a 10 ns step
-limit in place of 5 ns: at 5e-4 the held level of x1 moved by up to 1.9 mV at ss_cold. The agree bench no
-longer measures the sampled noise or the supply coupling, which its quiet model does not use.
-
-Every printed figure of ota1_ol, ota2_ol, bias, both loop benches and noise came out the same to its last
-printed digit at tt, ss_cold, ss_hot, ff_cold and x_fast_hot_low (OTA1 extracted). psrr moved by at most
-0.04 dB and the held x1 level by at most 0.7 mV (three samples at each sign-off corner, and samples 12 and 20
-at ss_cold). In the model bench at its four corners, the transfer and sample times moved by at most 0.01 ns,
-hvdd by at most 0.2 %, the supply rejection by at most 0.015 dB and the supply spur by at most 0.03 dB, and
-every other figure stayed.
-
-Each bench at tt was run in both trees at the same time, on the extracted OTA1:
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - CPU time before
-     - CPU time after
-   * - ota1_ol
-     - 77 s
-     - 38 s
-   * - ota2_ol
-     - 86 s
-     - 50 s
-   * - bias
-     - 78 s
-     - 41 s
-   * - ota1_loop
-     - 177 s
-     - 59 s
-   * - ota2_loop
-     - 153 s
-     - 52 s
-   * - noise
-     - 162 s
-     - 53 s
-   * - model
-     - 268 s
-     - 156 s
-   * - psrr, three samples
-     - 90 s
-     - 63 s
-
-CI time
--------
-One run of ``.ci/run`` on a clean clone of commit f0548bc with an empty HOME took 66.8 minutes of wall time on
-8 cores and 27178 s of CPU (user time of the whole command, package installation included). A second run on
-commit 8be6c97 took 67.6 minutes and 27572 s, and a third on commit c2dae6e (the same cells and benches)
-took 67.2 minutes (4034 s; its CPU time was not recorded). The sign-off of the modulator spent 3552 s of wall time on its rows and 424 s on its three planted faults. The fifteen
-transistor runs of the whole modulator dominate it. ngspice's own analysis time for each was:
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - analysis time of each
-   * - mod_dc, din = +-0.5 at every corner and -0.75, 0, +0.75 at tt
-     - 11
-     - 1137 s to 1250 s
-   * - agree, din = 0.3 at every corner
-     - 4
-     - 1130 s to 1205 s
-
-Together they take about 17900 s of CPU, which is 37 minutes on 8 cores if they packed perfectly, so CI
-cannot reach the specification's 30 minutes with these runs at their present cost. Their cost was attacked
-three times, each recorded under Settings tried: looser tolerances and trtol (every run stopped with
-"timestep too small" at a phase edge), a 20 ns maximum step (which stopped with trtol = 20 and alone removed
-6 % of the points), and another matrix solver, integration method, gmin or pivrel (which stopped, or ran
-through and saved at most 4 %). None cut the points a cycle by the factor of three that was needed. Merging the
-extracted OTA1's parallel fingers halved the cost (see The extracted OTA1), and is the only cut kept. Each run
-is already as long as its rows need (64 cycles to settle and 256 counted), and each locked row needs its runs.
-
-Not run
--------
-The landed deck was not run at ss_cold, because it solves the same points as the current deck. No tighter
-reference than reltol = 1e-4 with a 1 ns step was run. Looser settings were tried at tt and ss_cold only, and
-every run used din = 0.5 only.
