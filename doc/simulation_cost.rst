@@ -21,12 +21,12 @@ step that jumps the chain diverges, because the kit's device model has no voltag
 from the diverged iterate (Design failures, Looser tolerances stop the modulator transient, and Looser
 tolerances stop at the p1 driver chain). The guide keeps every step there short. Three bench-only pulse
 sources, each on a node of its own with a 1 MOhm load, put their corners, which are breakpoints, at six
-instants an edge: from 0.3 ns before p1shift crosses mid-supply, evenly to 0.3 ns after p1 crosses it. After
+instants an edge, evenly from 0.3 ns before p1shift crosses mid-supply to 0.3 ns after p1 crosses it. After
 each breakpoint ngspice starts again with a tenth of the distance to the next one, so no step inside the
 window exceeds about 0.1 ns.
 
 p1 lags the clock by 9.2 ns at ff_cold to 19.7 ns at ss_hot, and the chain starts about 1 ns ahead of it, so
-the times cannot be typed into the deck. Each run first simulates to 0.7 of a period after the first clock
+the times cannot be typed into the deck. Each run first simulates to 0.7 of a period after the second clock
 edge with the landed gear setting, measures the four crossings there, sets the pulse sources with ``alter``,
 and then runs the whole deck from the start. The first run costs about 3 % of the iterations and prints a
 line ``guide: p1 rises ... ns after the rising clock edge and falls ... ns after the falling one``, with the
