@@ -23,13 +23,16 @@ WINDOW = 20e-9
 # a row of the settled table is read at a phase's hold end, which is a corner of the clock and so a time point
 ROW_TIME = 1e-12
 # the settle run only seeds the held analyses, which keep held.inc's options, so it integrates with trap at reltol
-# 5e-4 and a 10 ns step limit. it needs no time-step guide, since the comparator is held in reset. trap at reltol
-# 1e-3 stopped on the supply ramp at x_slow_bcs
+# 5e-4 and a 10 ns step limit. trap at reltol 1e-3 stopped on the supply ramp at x_slow_bcs
 SETTLE_OPTIONS = "option method=trap reltol=5e-4"
 SETTLE_STEP = 10e-9
 # a run whose phase edges are read keeps gear at reltol 3e-4. trap takes two to five points on a 0.5 ns phase
 # edge, and read the model's transfer and sample times 0.2 to 0.3 ns long at ss_cold
 EDGE_OPTIONS = "option method=gear reltol=3e-4"
+# trap has no time-step guide here and can stop at a p1 edge, as it did at ff_cold with OTA1's input pair at
+# minimum length (4.05 us, 1.25e-20 s). a settle run that stops so runs once more with EDGE_OPTIONS, which ran
+# through at every corner before trap was taken; any other failure, or a second stop, fails the bench
+STOPPED = re.compile(r"(?i)timestep too small")
 
 
 class BadRun(Exception):
@@ -133,7 +136,14 @@ def settle(folder, name, body, header_text, phases, before=WINDOW, options=SETTL
     ends = hold_ends(header_text)
     work = os.path.join(folder, f"{name}_settle")
     os.makedirs(work, exist_ok=True)
-    ngspice(work, "settle", settle_deck(name, body, wanted, (ends[wanted[0]] - before, ends[wanted[-1]]), options))
+    window = (ends[wanted[0]] - before, ends[wanted[-1]])
+    try:
+        ngspice(work, "settle", settle_deck(name, body, wanted, window, options))
+    except BadRun as error:
+        if options == EDGE_OPTIONS or not STOPPED.search(str(error)):
+            raise
+        # signoff reads every printed line as a figure, so the rerun is marked by its log beside the stopped one's
+        ngspice(work, "settle_again", settle_deck(name, body, wanted, window, EDGE_OPTIONS))
     paths = {}
     for phase in wanted:
         paths[phase] = os.path.join(folder, f"{name}_{phase}.nodeset")

@@ -214,6 +214,17 @@ guided trapezoidal setting it saved 5.5 % of the points and no iterations, and t
 -0.5 (0.758 us, node vdd) three times, in the guide's first run of the deck. The landed drivers are kept
 (Simulation cost, Phase-line drivers).
 
+A settle run stopped at a p1 edge
+---------------------------------
+The held-phase benches took their settle run to trapezoidal integration at reltol = 5e-4 with no time-step
+guide, on the reasoning that no decision starts at a p1 edge while the comparator is held in reset. Under the
+fault check, with OTA1's input pair planted at minimum length, ota1_ol's settle run at ff_cold stopped at
+4.05 us (timestep 1.25e-20 s, node vdd), 12 ns after a falling clock edge, where the p1 driver chain
+switches; the bench gave no value, so the check could not show the gain row failing, and CI failed. The same
+run at gear and reltol = 3e-4 went through (dc gain 67.7 dB at ff_cold for the faulted OTA1). A settle run
+that stops with "timestep too small" now runs once more at the gear setting (Simulation cost, Held-phase and
+psrr transients); ``tests/test_held.py`` holds the rerun, the second stop and the other failures.
+
 Held operating point at ss_cold
 -------------------------------
 The bias bench, which takes its operating point from a transient that reaches the held phase, found no

@@ -215,6 +215,14 @@ has none, so no decision starts at a p1 edge and neither deck needs the time-ste
 (4778 to 5117 time points for the settle run at tt, 2593 to 3122 for psrr at tt and reltol = 5e-4). Trapezoidal at reltol = 1e-3 stopped on the supply ramp at
 x_slow_bcs (0.49 us, node vdd); at 5e-4 the settle run went through at all eight corners.
 
+Without a guide, trapezoidal can still stop at a p1 edge. It did at ff_cold in the fault check, with OTA1's
+input pair planted at minimum length (4.05 us, 6.5 cycles after the first clock edge, 12 ns after a falling
+clock edge), and the bench gave no value (Design failures, A settle run stopped at a p1 edge). A settle run
+that stops with "timestep too small" therefore runs once more with the gear setting at 3e-4. The rerun
+writes ``settle_again.log`` beside the stopped run's ``settle.log`` in the bench's settle folder, which is
+where it shows: the bench prints nothing else, since signoff reads every printed line as a figure. A second
+stop, or any other failure, still fails the bench.
+
 The model reads its transfer and sample times from the phase edges of its settle run. Trapezoidal integration
 put two to five points on each 0.5 ns edge and read both times 0.21 and 0.28 ns long at ss_cold, against a
 reference at gear, reltol = 1e-4 and a 0.5 ns step, so that run keeps gear at 3e-4 (with the 10 ns limit,

@@ -125,6 +125,45 @@ def test_one_settle_run_gives_each_phase_its_own_row(tmp_path, monkeypatch):
         held.settle(str(tmp_path), "bench", "* bench\n", header, ["p3"])
 
 
+def _settle_with(tmp_path, monkeypatch, outcomes, options=None):
+    """Runs settle with a fake ngspice that raises or writes a table in turn, and returns the decks it got."""
+    header = ".param fclk=2560000.0\n"
+    ends = held.hold_ends(header)
+    decks = []
+
+    def fake_ngspice(folder, name, text):
+        decks.append((name, text))
+        outcome = outcomes[len(decks) - 1]
+        if outcome:
+            raise held.BadRun(f"{name}: {outcome} (see {name}.log)")
+        names = " ".join(f"n{index}" for index in range(10))
+        with open(os.path.join(folder, "settled.txt"), "w") as stream:
+            stream.write(f"time {names}\n{ends['p2']:.9e} " + " ".join(["0.4"] * 10) + "\n")
+        return ""
+
+    monkeypatch.setattr(held, "ngspice", fake_ngspice)
+    extra = [options] if options else []
+    paths, _ = held.settle(str(tmp_path), "bench", "* bench\n", header, ["p2"], held.WINDOW, *extra)
+    return decks, paths
+
+
+def test_a_settle_run_that_stops_runs_once_more_with_gear(tmp_path, monkeypatch):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 4.0512e-06, timestep = 1.25e-20"
+    decks, paths = _settle_with(tmp_path, monkeypatch, [stop, None])
+    assert [name for name, _ in decks] == ["settle", "settle_again"]
+    assert held.SETTLE_OPTIONS in decks[0][1] and held.EDGE_OPTIONS not in decks[0][1]
+    assert held.EDGE_OPTIONS in decks[1][1] and held.SETTLE_OPTIONS not in decks[1][1]
+    assert open(paths["p2"]).read().split("\n")[0] == ".nodeset v(n0)=0.4"
+    # a second stop, or a stop of a run already at the gear setting, fails
+    with pytest.raises(held.BadRun, match="Timestep too small"):
+        _settle_with(tmp_path, monkeypatch, [stop, stop])
+    with pytest.raises(held.BadRun, match="Timestep too small"):
+        _settle_with(tmp_path, monkeypatch, [stop, None], held.EDGE_OPTIONS)
+    # any other failure is not run again
+    with pytest.raises(held.BadRun, match="singular matrix"):
+        _settle_with(tmp_path, monkeypatch, ["Warning: singular matrix:  check node x", None])
+
+
 def test_every_fallback_of_the_operating_point_fails():
     for line in ["Note: Starting dynamic gmin stepping", "Note: Starting source stepping", "Note: Transient op started",
                  "Error: no such vector", "ac simulation(s) aborted", "doAnalyses: TRAN:  Timestep too small",
