@@ -43,8 +43,8 @@ xload_n dout_b dout vss vss sg13_lv_nmos w=0.5u l=0.13u
 * voltage limiting and ngspice retries from the diverged iterate. three bench-only pulse sources put their
 * corners, which are breakpoints, at six evenly spaced times from 0.3 ns before the chain starts (p1shift
 * through mid-supply) to 0.3 ns past mid-swing of p1, at both edges, so that no step there is longer than about
-* 0.1 ns. p1 lags the clock by 9.2 ns (ff_cold) to 19.7 ns (ss_hot), so a short first run at the gear setting
-* measures the chain's times in the second clock cycle before the long run
+* 0.1 ns. p1 rises 9.5 ns (ff_cold) to 20.2 ns (ss_hot) after the clock edge, so a short first run at the
+* gear setting measures the chain's times in the second clock cycle before the long run
 vguide1 guide1 0 pulse(0 1 0 0.1n 0.1n 1n 1)
 rguide1 guide1 0 1meg
 vguide2 guide2 0 pulse(0 1 0 0.1n 0.1n 1n 1)

@@ -163,19 +163,19 @@ the run that made the table.
 .. include:: characteristics.rst
 
 The table in this revision comes from the sign-off in one run of ``.ci/run`` on a clean clone of commit
-f0548bc, with an empty HOME, and was written with::
+ee2f781, with an empty HOME, and was written with::
 
-    make datasheet REPORT=build/signoff/modulator/report.json RUN_NAME="make check on a clean clone of commit f0548bc"
+    make datasheet REPORT=build/signoff/modulator/report.json RUN_NAME="make check on a clean clone of commit ee2f781"
 
 Density against DC input
 ------------------------
 
 The density rows hold u = +-0.5 at every corner and u = -0.75, 0 and +0.75 at the typical corner. Each run is
-320 clock cycles of the whole modulator on transistors from the supply ramp, with the density taken over
-cycles 64 to 319, OTA1 extracted and every other block a schematic. Over 256 cycles the density moves in
+280 clock cycles of the whole modulator on transistors from the supply ramp, with the density taken over
+cycles 24 to 279, OTA1 extracted and every other block a schematic. Over 256 cycles the density moves in
 steps of 1/128, and each of these inputs falls on such a step. In the run above every one of the eleven runs
-read its input exactly (error 0), the longest start-up was 6.37 us (ss_cold, u = +0.5) and the power at tt was
-0.4523 mW (u = +0.5).
+read its input exactly (error 0), the longest start-up was 5.98 us (ss_cold, u = +0.5) and the power at tt was
+0.4525 mW (u = +0.5).
 
 Plots
 -----
@@ -196,9 +196,9 @@ return ratio peaks near 1 kHz and falls below it.
    :width: 70 %
 
 Differential PSRR of integrator 1 held in p2 against the ripple frequency, for the worst of the 120 mismatch
-samples at 1 MHz (ss_cold, sample 20, 47.84 dB), with OTA1 extracted. ``benches/psrr_sweep.py`` runs that
+samples at 1 MHz (ss_cold, sample 20, 47.83 dB), with OTA1 extracted. ``benches/psrr_sweep.py`` runs that
 sample's deck again with the tone moved and its windows stretched to whole periods, and its 1 MHz point
-(47.84 dB) equals the bench's. The rejection falls from 53.3 dB at 100 kHz to 40.4 dB at fs - 2 kHz (2.558
+(47.83 dB) equals the bench's. The rejection falls from 53.3 dB at 100 kHz to 40.4 dB at fs - 2 kHz (2.558
 MHz) and 31.5 dB at 10 MHz. The specification's row is held at 1 MHz only.
 
 .. image:: spectrum.png

@@ -68,8 +68,9 @@ points of the same schematics.
    * - R8
      - The agreement run counts start-up cycles.
      - serious
-     - mod_dc and agree run 320 cycles from the supply ramp and count cycles 64 to 319. agree starts the model
-       from the integrator states that the transistors reach at the start of cycle 64, with the block
+     - mod_dc and agree run 280 cycles from the supply ramp and count cycles 24 to 279, ten cycles after the
+       latest start-up (14 cycles, x_slow_cold). agree starts the model from the integrator states that the
+       transistors reach at the start of cycle 24, with the block
        parameters that the bench measures at its corner. density_diff reads 0 at every corner.
      - model_agreement
    * - R9
@@ -134,8 +135,8 @@ points of the same schematics.
        extracted, ``make check``). ``doc/noise.rst`` gives the split.
      - noise (stretch row), sndr
    * - R14
-     - CI at twice its aim: one 320-cycle run of mod_dc took about 21 minutes and CI about 55 minutes on
-       8 cores.
+     - CI at twice its aim: one 320-cycle run of mod_dc (the deck then) took about 21 minutes and CI about
+       55 minutes on 8 cores.
      - moderate
      - The deck keeps only the vectors that ``mod_dc.py`` reads (0.23 GB of memory against 1.84 GB). Every
        looser time step stopped with trouble at node vdd until the time-step guide of R22.
@@ -189,7 +190,8 @@ points of the same schematics.
        bench-only pulse sources put six breakpoints across it at each edge, so trapezoidal integration at
        reltol = 5e-4 ran through in all 19 runs of mod_dc at the sign-off corners and crossings and in agree at
        the four sign-off corners. The counted window starts at cycle 24 and the runs end at 280 cycles. The
-       held-phase settle runs and psrr integrate with trapezoidal, one settle run serves both phases, and
+       held-phase settle runs and psrr integrate with trapezoidal (a settle run that stops runs once more at
+       gear), one settle run serves both phases, and
        agree no longer measures the noise and supply coupling that its quiet model does not use. Resized
        phase-line drivers were measured and not kept (``doc/simulation_cost.rst``).
      - the CPU time of mod_dc side by side with the landed deck (852 s against 1742 s at tt), the accuracy runs

@@ -64,7 +64,7 @@ carry (offset, charge injection, capacitor mismatch).
 
 Results
 -------
-The figures below are from the sign-off in one run of ``.ci/run`` on a clean clone of commit f0548bc (run
+The figures below are from the sign-off in one run of ``.ci/run`` on a clean clone of commit ee2f781 (run
 folder ``build/signoff/modulator/spec/agree/CORNER``), with OTA1 extracted and every other block a
 schematic, and the model's parameters measured by the same bench at each corner.
 
@@ -77,15 +77,15 @@ schematic, and the model's parameters measured by the same bench at each corner.
      - ss_hot
      - ff_cold
    * - x1_start
-     - 0.056269
-     - 0.054822
-     - 0.054897
-     - 0.055450
+     - 0.056252
+     - 0.055032
+     - 0.055005
+     - 0.055838
    * - x2_start
-     - 0.047332
-     - 0.096522
-     - 0.028571
-     - 0.033367
+     - -0.076370
+     - -0.002946
+     - -0.072725
+     - -0.079462
    * - density_transistor, density_model
      - 0.296875
      - 0.296875
@@ -97,17 +97,17 @@ schematic, and the model's parameters measured by the same bench at each corner.
      - 0
      - 0
    * - decisions_differ
-     - 76
-     - 54
-     - 62
-     - 42
+     - 80
+     - 32
+     - 86
+     - 52
 
-The densities agree at every corner, although the two decide differently in 42 to 76 of the 256 cycles. At
+The densities agree at every corner, although the two decide differently in 32 to 86 of the 256 cycles. At
 +0.3 the loop repeats a short pattern, and a small difference in the states moves the cycles at which x2
 crosses zero without changing how many cycles decide +1. With the ideal loop in place of the measured
 parameters, an earlier run at tt (bench script of commit 518bd05) decided alike in every cycle, so at tt the model with its measured parameters follows the transistors'
 states less closely than the ideal loop does. Which parameter moves it was not run down. That run's transistor states stayed within 0.0002 (x1) and 0.004 (x2) of the ideal model's in every
 counted cycle, in a reading made once outside the bench.
 
-Each agree run took 1130 s to 1205 s of ngspice analysis time, about as much as a mod_dc run
-(:doc:`simulation_cost`).
+Each agree transient took 831 s to 869 s of CPU time in that run, and the block runs of the model's
+parameters 429 s at the four corners together (:doc:`simulation_cost`, CI time).

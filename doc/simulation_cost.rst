@@ -25,8 +25,9 @@ instants an edge, evenly from 0.3 ns before p1shift crosses mid-supply to 0.3 ns
 each breakpoint ngspice starts again with a tenth of the distance to the next one, so no step inside the
 window exceeds about 0.1 ns.
 
-p1 lags the clock by 9.2 ns at ff_cold to 19.7 ns at ss_hot, and the chain starts about 1 ns ahead of it, so
-the times cannot be typed into the deck. Each run first simulates to 0.7 of a period after the second clock
+p1 rises 9.5 ns (ff_cold) to 20.2 ns (ss_hot) after the rising clock edge and falls 4.1 to 8.1 ns after the
+falling one (the guide's lines in the runs of mod_dc of the CI run below), and the chain starts about 1 ns
+ahead of it, so the times cannot be typed into the deck. Each run first simulates to 0.7 of a period after the second clock
 edge with the landed gear setting, measures the four crossings there, sets the pulse sources with ``alter``,
 and then runs the whole deck from the start. The first run costs about 3 % of the iterations and prints a
 line ``guide: p1 rises ... ns after the rising clock edge and falls ... ns after the falling one``, with the
@@ -153,7 +154,11 @@ cycle at tt, 80 lie in the two guide windows and 55 are held to the 5 ns maximum
 runs evaluates an iteration in about 2.0 ms, where the earlier runs below took about 1.4 ms, so only runs
 made side by side compare.
 
-``make run`` (tt, din = 0.3) took 897 s of wall time and 900 s of CPU on a fresh clone, layout included.
+``make run`` (tt, din = 0.3) was run on fresh clones of the landed commit 59f42cf and of commit ee2f781 at the
+same time, layout included (user and system time of the whole command): the landed tree took 1606 s of wall
+time and 1611 CPU-seconds (848970 iterations) and showed nothing until its figures, and this one 762 s and
+762 CPU-seconds (428935 iterations), 47 % of both, printing its progress about once a minute. Both read
+density 0.29688 and start-up 3.8294 us; power read 0.45491 and 0.45504 mW.
 
 Accuracy
 --------
@@ -216,7 +221,7 @@ has none, so no decision starts at a p1 edge and neither deck needs the time-ste
 x_slow_bcs (0.49 us, node vdd); at 5e-4 the settle run went through at all eight corners.
 
 Without a guide, trapezoidal can still stop at a p1 edge. It did at ff_cold in the fault check, with OTA1's
-input pair planted at minimum length (4.05 us, 6.5 cycles after the first clock edge, 12 ns after a falling
+input pair planted at minimum length (4.05 us, 6.5 cycles after the first clock edge, 12 ns after a rising
 clock edge), and the bench gave no value (Design failures, A settle run stopped at a p1 edge). A settle run
 that stops with "timestep too small" therefore runs once more with the gear setting at 3e-4. The rerun
 writes ``settle_again.log`` beside the stopped run's ``settle.log`` in the bench's settle folder, which is
@@ -272,7 +277,101 @@ Each bench at tt was run in both trees at the same time, on the extracted OTA1:
 
 CI time
 -------
-TBD
+``.ci/run`` ran on a clean clone of commit ee2f781 with an empty HOME, alone on this machine's 8 cores, with
+every ngspice run timed by a wrapper on the PATH (GNU time's user and system time, and the run's folder). It
+ended SIGNOFF PASS for both configurations and took 52 min 38 s of wall time and 22304 CPU-seconds (22176
+user, 128 system; 706 % of one core on average). The spec check of the modulator took 2813 s of it and the
+fault check 293 s. The 15 whole-modulator runs started 10 minutes into the spec check, after psrr and the
+held-phase benches, and ran until its end: eight runs of mod_dc side by side, then the last three with the
+four of agree.
+
+.. list-table:: CPU time by bench, CI run of commit ee2f781
+   :header-rows: 1
+
+   * - configuration, check, bench
+     - ngspice runs
+     - CPU time
+     - notes
+   * - modulator, spec, mod_dc
+     - 11
+     - 11124 s
+     - 898 to 1105 s a run; 1001 to 1105 s for the eight that ran side by side, 898 to 912 s for the last
+       three; 397884 to 434460 iterations
+   * - modulator, spec, agree
+     - 48
+     - 3816 s
+     - the four transistor runs 831 to 869 s; 44 block runs of the model's parameters 429 s
+   * - modulator, spec, psrr
+     - 120
+     - 3064 s
+     - 30 mismatch samples at each of four corners, 18.5 to 34.3 s a sample, 25.5 s on average
+   * - modulator, spec, model
+     - 64
+     - 768 s
+     - 16 block runs a corner: the settle runs at gear 370 s, the three supply-path runs a corner 299 s, the
+       rest 101 s
+   * - modulator, spec, settle
+     - 4
+     - 634 s
+     - 144 to 174 s a corner
+   * - modulator, spec, ota1_loop and ota2_loop
+     - 104
+     - 510 s
+     -
+   * - modulator, spec, noise
+     - 12
+     - 235 s
+     - the settle runs 47 to 62 s a corner
+   * - modulator, spec, ota1_ol, ota2_ol and bias
+     - 24
+     - 626 s
+     -
+   * - modulator, spec, clockgen and comparator
+     - 8
+     - 206 s
+     -
+   * - modulator, faults, sampling_capacitor_unit (model at four corners)
+     - 64
+     - 555 s
+     - the settle runs 267 s, the supply-path runs 214 s
+   * - modulator, faults, input_pair_minimum_length (ota1_ol at four corners)
+     - 9
+     - 178 s
+     - the settle run at ff_cold stopped at 17 s and ran again at gear in 66 s
+   * - ota1, spec, ota1_alone
+     - 4
+     - 7 s
+     -
+   * - all ngspice runs
+     - 
+     - 21723 s
+     -
+   * - the rest (packages, tests, layout, extraction, the decimator's flow and logic, signoff)
+     -
+     - about 580 s
+     - the total less the ngspice runs
+
+By configuration, the modulator's spec check took 20983 CPU-seconds of ngspice, its fault check 734 and
+OTA1's sign-off 7. The 15 whole-modulator transients take 14511 s, two thirds of CI; psrr takes a seventh,
+and the model bench with its planted fault's rerun 1323 s.
+
+The landed tree's CI took 66.8 to 67.6 minutes and 7.5 to 7.7 hours of CPU (about 27000 s) on another
+machine, on which an iteration took about 1.4 ms; on this one an iteration takes about 2.0 ms. The landed
+mod_dc deck takes twice the guided one's CPU time side by side (Time), and the held-phase benches about twice
+theirs (Held-phase and psrr transients), so the landed CI would need about 40000 CPU-seconds here, an
+estimate that was not run. Neither aim is met: CI takes 52.6 minutes against 30, and 22304 CPU-seconds
+against 12000. The 15 whole-modulator transients alone take 14511 CPU-seconds. Meeting 12000 in all would
+need them at about a third of the landed deck's time, and none of the settings tried came near that within
+the accuracy above: reltol = 1e-3 read x2's peak 4.3 % high against the 2 % allowed, and 2e-3 decided wrongly
+(Attempts). Each Newton iteration evaluates every device through OSDI, so the time follows the iterations.
+
+Not run
+-------
+CI was run once, on 8 cores; it was not run on 2 cores, where its 22304 CPU-seconds would need about 3.1 hours
+against CI's 120-minute limit. The landed tree's CI was not run on this machine, so the 40000 CPU-seconds
+above is an estimate from the side-by-side runs of mod_dc and of the held-phase benches. The accuracy check
+against the reference was run at din = 0.5 only, at tt and ss_cold; agree's decision counts were not compared
+with a reference.
 
 Earlier decks
 -------------

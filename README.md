@@ -47,14 +47,13 @@ R = 128, 22-bit unsigned words at 20 kHz); `doc/decimator.rst` gives its ports, 
 OTA1 is drawn (`layout/ota1.py`) and every modulator bench that contains it simulates its extracted netlist
 (capacitance only), and the other blocks are schematics with wire-load estimates. The figures are the worst
 over the locked corners (tt, ss at 1.08 V and -40 C or 85 C, ff at 1.32 V and -40 C), from one run of
-`.ci/run` (which runs `make check`) on a clean clone of commit f0548bc, with an empty HOME. A second run on
-a clean clone of commit 8be6c97, whose only changes are to the list of open items, the documents and the
-datasheet scripts, gave the same figure for every row and ended SIGNOFF PASS for both configurations. The rows and their limits are the specification's. "E" marks a figure
+`.ci/run` (which runs `make check`) on a clean clone of commit ee2f781, with an empty HOME, which ended
+SIGNOFF PASS for both configurations; the commits after it change documents and a deck's comment only. The rows and their limits are the specification's. "E" marks a figure
 with OTA1 extracted, and "M" a figure of the Python model.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| OTA1 differential PSRR at 1 MHz, worst of 30 mismatch samples | at least 40 dB | 47.84 dB | ss_cold, sample 20 | met, E, all 120 samples measured |
+| OTA1 differential PSRR at 1 MHz, worst of 30 mismatch samples | at least 40 dB | 47.83 dB | ss_cold, sample 20 | met, E, all 120 samples measured |
 | OTA1 phase margin, worst unity crossing of both phases | at least 60 deg | 79.30 deg | ff_cold, p1 | met, E |
 | OTA1 step settling to 0.1 % | at most 100 ns | 83.61 ns | ss_cold | met, E |
 | OTA1 DC gain | at least 60 dB | 66.25 dB | ss_hot | met, E |
@@ -64,8 +63,8 @@ with OTA1 extracted, and "M" a figure of the Python model.
 | OTA2 common-mode loop margin | at least 45 deg | 58.28 deg | ff_cold, local loop, p1 | met |
 | density error at +-0.5 of full scale, 256 cycles | at most 0.04 | 0 | every corner, both signs | met, E |
 | density error at -0.75, 0 and +0.75, tt | at most 0.04 | 0 | tt | met, E |
-| start-up | at most 20 us | 6.37 us | ss_cold, din = +0.5 | met, E |
-| power at tt | at most 0.6 mW | 0.4523 mW | tt, din = +0.5 | met, E |
+| start-up | at most 20 us | 5.978 us | ss_cold, din = +0.5 | met, E |
+| power at tt | at most 0.6 mW | 0.4525 mW | tt, din = +0.5 | met, E |
 | in-band noise, an estimate from .noise (stretch) | at most 15 uV | 10.39 uV | ss_hot | met (stretch), E |
 | comparator decides +-1 mV after full scale of the other sign | all four decisions | all four | every corner | met |
 | comparator delay, clock to q, 1 mV decisions | at most 20 ns | 1.899 ns | ss_cold | met |
@@ -76,7 +75,7 @@ with OTA1 extracted, and "M" a figure of the Python model.
 | cascode headroom (Vds - Vdsat) of the bias cell and both OTAs, held in p1 | at least 0 mV | 5.39 mV | ss_hot, bias reference cascode | met, E |
 | vcmi, held in p1 (stretch) | 0.68 to 0.72 V | 0.69986 V | tt | met (stretch), E |
 | SNDR at -6 dBFS and 1 kHz, 10 kHz band | at least 80 dB | 82.58 dB | tt | met, M with parameters from E |
-| model against transistors, density at +0.3 of full scale over cycles 64 to 319 | at most 0.02 | 0 | every corner | met, M and E |
+| model against transistors, density at +0.3 of full scale over cycles 24 to 279 | at most 0.02 | 0 | every corner | met, M and E |
 | supply spur from 20 mV at fs - 2 kHz (stretch) | at most -80 dBFS | -72.35 dBFS | ss_cold | missed (stretch), M with parameters from E |
 | sinc3 self-checking bench, failed comparisons | 0 | 0 | RTL | met |
 | sinc3 reset test, unknown outputs | 0 | 0 | RTL | met |
@@ -114,16 +113,20 @@ of full scale):
 
     make run DIN=0.3
 
+It prints `progress: T of 111.375 us simulated` every 8000 time points (about a minute) while ngspice runs,
+then the figures. On a fresh clone it took 762 s of wall time and 762 CPU-seconds, layout included, where the
+deck before the time-step guide took 1606 s side by side (`doc/simulation_cost.rst`).
+
 Run the tests, which are the project's own measurement tests, the OTA1 layout with its rule measurement
 (`layout/rules.py`), and the whole sign-off of both configurations:
 
     make check
 
-The whole `.ci/run` (package installation, tests, layout and both sign-offs) took 66.8, 67.6 and 67.2 minutes of
-wall time on 8 cores in three runs on clean clones, and 7.5 and 7.7 hours of CPU in the first two. Fifteen 320-cycle transistor
-runs of the whole modulator (eleven of mod_dc, four of agree) take about 20 CPU-minutes each and dominate
-it. This is more than the 30 minutes that the specification aims at, and `doc/simulation_cost.rst` records
-the settings tried.
+The whole `.ci/run` (package installation, tests, layout and both sign-offs) took 52.6 minutes of wall time
+and 22304 CPU-seconds on 8 cores in one run on a clean clone of commit ee2f781. Fifteen 280-cycle transistor
+runs of the whole modulator (eleven of mod_dc, four of agree) take 830 to 1105 CPU-seconds each, two thirds
+of it. This is more than the 30 minutes that the specification aims at; `doc/simulation_cost.rst` gives CI's
+CPU time by bench and records the settings tried.
 
 `make layout` writes `build/layout/ota1.gds` and measures it. `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges (`crossings/crossings.toml`), outside the sign-off.
