@@ -221,7 +221,8 @@ guide, on the reasoning that no decision starts at a p1 edge while the comparato
 fault check, with OTA1's input pair planted at minimum length, ota1_ol's settle run at ff_cold stopped at
 4.05 us (timestep 1.25e-20 s, node vdd), 12 ns after a rising clock edge, near the rise of p1 (9.5 ns
 after the edge at ff_cold in mod_dc); the bench gave no value, so the check could not show the gain row failing, and CI failed. The same
-run at gear and reltol = 3e-4 went through (dc gain 67.7 dB at ff_cold for the faulted OTA1). A settle run
+run at gear and reltol = 3e-4 went through (dc gain 67.7 dB at ff_cold for the faulted OTA1, extracted from
+the patched layout, in ``signoff sim`` of ota1_ol on a patched copy). A settle run
 that stops with "timestep too small" now runs once more at the gear setting (Simulation cost, Held-phase and
 psrr transients); ``tests/test_held.py`` holds the rerun, the second stop and the other failures.
 

@@ -158,12 +158,13 @@ made side by side compare.
 same time, layout included (user and system time of the whole command): the landed tree took 1606 s of wall
 time and 1611 CPU-seconds (848970 iterations) and showed nothing until its figures, and this one 762 s and
 762 CPU-seconds (428935 iterations), 47 % of both, printing its progress about once a minute. Both read
-density 0.29688 and start-up 3.8294 us; power read 0.45491 and 0.45504 mW.
+density 0.29688 and start-up 3.8294 us; power read 0.45491 and 0.45504 mW (OTA1 extracted, every other block
+a schematic).
 
 Accuracy
 --------
-Reference runs used the landed deck's circuit over 280 cycles at gear, reltol = 1e-4 and a 1 ns maximum
-step, at din = 0.5 (``REF2_tt``, 1101102 iterations, and ``REF2_sc``, 1132291). They are compared by
+Reference runs used the landed deck's circuit (OTA1 extracted, every other block a schematic) over 280
+cycles at gear, reltol = 1e-4 and a 1 ns maximum step, at din = 0.5 (``REF2_tt``, 1101102 iterations, and ``REF2_sc``, 1132291). They are compared by
 ``python3 benches/mod_dc.py --compare REFERENCE RUN FCLK``, which reports the density over the counted
 window, both start-up times, each integrator's peak over the window (of the whole waveform, and of the
 settled values 5 ns before each clock edge), the first cycle whose decision differs and x2 at that edge:

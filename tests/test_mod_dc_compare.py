@@ -50,23 +50,17 @@ def test_first_differing_cycle(tmp_path, flip, in_window):
     assert result["x2_at_edge"][0] == pytest.approx(0.1 * np.cos(2 * np.pi * (mod_dc.START + flip * PERIOD) / (5 * PERIOD)), abs=1e-4)
 
 
-@pytest.mark.parametrize("x1_scale, x2_scale", [(1.02, 0.99), (0.99, 1.02)])
-def test_peaks_of_each_integrator(tmp_path, x1_scale, x2_scale):
+@pytest.mark.parametrize("key, x1_scale, x2_scale", [("peaks", 1.02, 0.99), ("peaks", 0.99, 1.02),
+                                                     ("settled", 1.03, 0.98), ("settled", 0.98, 1.03)])
+def test_peaks_of_each_integrator(tmp_path, key, x1_scale, x2_scale):
+    # peaks: of the whole waveform; settled: of the values 5 ns before each clock edge
     reference = write_run(tmp_path / "reference.txt")
     run = write_run(tmp_path / "run.txt", x1_scale=x1_scale, x2_scale=x2_scale)
-    peaks = mod_dc.compare(reference, run, PERIOD)["peaks"]
+    peaks = mod_dc.compare(reference, run, PERIOD)[key]
     assert peaks["x1"][1] / peaks["x1"][0] == pytest.approx(x1_scale, rel=1e-3)
     assert peaks["x2"][1] / peaks["x2"][0] == pytest.approx(x2_scale, rel=1e-3)
-
-
-@pytest.mark.parametrize("x1_scale, x2_scale", [(1.03, 0.98), (0.98, 1.03)])
-def test_settled_peaks_of_each_integrator(tmp_path, x1_scale, x2_scale):
-    reference = write_run(tmp_path / "reference.txt")
-    run = write_run(tmp_path / "run.txt", x1_scale=x1_scale, x2_scale=x2_scale)
-    settled = mod_dc.compare(reference, run, PERIOD)["settled"]
-    assert settled["x1"][1] / settled["x1"][0] == pytest.approx(x1_scale, rel=1e-3)
-    assert settled["x2"][1] / settled["x2"][0] == pytest.approx(x2_scale, rel=1e-3)
-    assert 0.15 < settled["x1"][0] <= 0.2
+    if key == "settled":
+        assert 0.15 < peaks["x1"][0] <= 0.2
 
 
 @pytest.mark.parametrize("late", [0, 1])

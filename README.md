@@ -114,8 +114,9 @@ of full scale):
     make run DIN=0.3
 
 It prints `progress: T of 111.375 us simulated` every 8000 time points (about a minute) while ngspice runs,
-then the figures. On a fresh clone it took 762 s of wall time and 762 CPU-seconds, layout included, where the
-deck before the time-step guide took 1606 s side by side (`doc/simulation_cost.rst`).
+then the figures (tt, OTA1 extracted, every other block a schematic). On a fresh clone it took 762 s of wall
+time and 762 CPU-seconds, layout included, where the deck before the time-step guide took 1606 s side by side
+(`doc/simulation_cost.rst`, Time).
 
 Run the tests, which are the project's own measurement tests, the OTA1 layout with its rule measurement
 (`layout/rules.py`), and the whole sign-off of both configurations:
