@@ -284,7 +284,10 @@ ended SIGNOFF PASS for both configurations and took 52 min 38 s of wall time and
 user, 128 system; 706 % of one core on average). The spec check of the modulator took 2813 s of it and the
 fault check 293 s. The 15 whole-modulator runs started 10 minutes into the spec check, after psrr and the
 held-phase benches, and ran until its end: eight runs of mod_dc side by side, then the last three with the
-four of agree.
+four of agree. A second run, on a fresh clone of commit 1b8eb7e (documents and a test case changed since)
+beside the shared folder, with CI=true, took 54 min 19 s and 22344 CPU-seconds, gave every figure of the
+first to its last printed digit, and ended SIGNOFF PASS for both configurations; its mod_dc runs took 923 to
+1053 s of analysis time and its agree transients 836 to 936 s.
 
 .. list-table:: CPU time by bench, CI run of commit ee2f781
    :header-rows: 1

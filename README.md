@@ -124,7 +124,8 @@ Run the tests, which are the project's own measurement tests, the OTA1 layout wi
     make check
 
 The whole `.ci/run` (package installation, tests, layout and both sign-offs) took 52.6 minutes of wall time
-and 22304 CPU-seconds on 8 cores in one run on a clean clone of commit ee2f781. Fifteen 280-cycle transistor
+and 22304 CPU-seconds on 8 cores in one run on a clean clone of commit ee2f781, and 54.3 minutes and 22344
+CPU-seconds in a second run on a clean clone of commit 1b8eb7e, with the same figures. Fifteen 280-cycle transistor
 runs of the whole modulator (eleven of mod_dc, four of agree) take 830 to 1105 CPU-seconds each, two thirds
 of it. This is more than the 30 minutes that the specification aims at; `doc/simulation_cost.rst` gives CI's
 CPU time by bench and records the settings tried.
