@@ -15,10 +15,11 @@ xpbias_sink npbias nbias vss vss sg13_lv_nmos w=8u l=8u ng=1
 xcpbias pbias vdd cap_cmim w=25.8u l=25.8u
 
 * cascode gate for the pmos loads
-* a cascode replica under 60 kOhm: the load keeps about 0.3 V at every corner
+* a cascode replica under 46 kOhm: the room above OTA1's first-stage outputs goes to the cascodes, and the
+* static loads keep the edge of saturation at ss_hot
 xrpcas1 vdd rpcas1 vdd rppd w=0.5u l=38.5u
 xrpcas2 rpcas1 rpcas2 vdd rppd w=0.5u l=38.5u
-xrpcas3 rpcas2 rpcas3 vdd rppd w=0.5u l=38.5u
+xrpcas3 rpcas2 rpcas3 vdd rppd w=0.5u l=12u
 xpcas pcas pcas rpcas3 vdd sg13_lv_pmos w=20u l=0.3u ng=4
 * no cascode here: pcas sits too low at ss_cold
 xpcas_sink pcas nbias vss vss sg13_lv_nmos w=8u l=8u ng=1

@@ -26,8 +26,8 @@ xrtrim_p vdd rtrim_p vdd rppd w=2u l=38.5u
 xrtrim_n vdd rtrim_n vdd rppd w=2u l=38.5u
 
 * local loop on the first-stage common mode
-* the reference is a replica of two driver fingers, so the drivers carry a fixed multiple of its current
-xref pref pref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* the reference is a replica of six driver fingers, so the drivers carry a fixed multiple of its current
+xref pref pref vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6
 xref_sink pref nbias vss vss sg13_lv_nmos w=16u l=8u ng=2
 xcref pref vdd cap_cmim w=36.49u l=36.49u
 * short sense devices: their gate load on gp and gn sets a pole of both common-mode loops
@@ -45,8 +45,9 @@ xrdiode vdd rdiode vdd rppd w=1u l=38.5u
 
 * output stage
 * 0.8 um: the gate load on gp damps the pole pair that the cascode source and cc make
-xdrv_p outp gp vdd vdd sg13_lv_pmos w=80u l=0.8u ng=20
-xdrv_n outn gn vdd vdd sg13_lv_pmos w=80u l=0.8u ng=20
+* 240 um: near weak inversion the larger gm holds the output against the supply where x1 swings
+xdrv_p outp gp vdd vdd sg13_lv_pmos w=240u l=0.8u ng=60
+xdrv_n outn gn vdd vdd sg13_lv_pmos w=240u l=0.8u ng=60
 * sink cascodes on vcm: the nmos early voltage here is only a few volts
 xscas_p outp vcm dsink_p vss sg13_lv_nmos w=80u l=0.3u ng=20
 xscas_n outn vcm dsink_n vss sg13_lv_nmos w=80u l=0.3u ng=20

@@ -12,8 +12,8 @@ The picture is made by ``layout/plot.py`` from the GDS that ``layout/ota1.py`` w
 
 Floorplan
 ---------
-The block is a stack of rows, 319 um wide and 314 um high (100,111 um2 of bounding box, the area that LVS
-reports). The Metal4 risers take the leftmost 33 um. From the bottom:
+The block is a stack of rows, 326 um wide and 339 um high (110,620 um2 of bounding box). The Metal4 risers
+and their shields take the leftmost 40 um. From the bottom:
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ reports). The Metal4 risers take the leftmost 33 um. From the bottom:
    * - Loads
      - mir and diode at both ends, then load_p and load_n (six units each, ABBA) split by trim_p and
        trim_n (four units each, ABBA)
-   * - Drivers
-     - drv_p and drv_n, twenty units each, ABBA, split by the two units of ref
+   * - Drivers, two rows
+     - drv_p and drv_n, thirty 4 um units each in each row, ABBA, split by three of the six units of ref
    * - Resistors
      - the six rppd degeneration resistors, bar 0, side by side in one N-well
 
@@ -80,13 +80,17 @@ the N-well of a PMOS row), contacted to vss or vdd at both ends. Metal2 stubs re
 Metal3 track a net. Every track runs to a Metal4 riser at the left edge, one riser a net, where the ports are
 labelled.
 
-The two halves of the circuit get mirrored neighbours, in the channels and among the risers. Where a channel
+The two halves of the circuit get equal parasitics, in the channels and among the risers. Where a channel
 holds both nets of a pair (gp and gn, sp and sn, outp and outn, inp and inn, and the others of the same kind),
-the nets that both halves share come nearest the row, then a vss track, the p nets, the n nets in reverse
-order and a second vss track, which has no stubs and runs the length of the row. Every stub of a pair then
-crosses the same shared tracks, and gp and gn both lie next to vss. The risers follow the same order.
-Unequal coupling to vdd, pcas and pbias, which carry the supply ripple, would otherwise turn it into a
-differential signal.
+the nets that both halves share come nearest the row, then a vss track, and then each pair side by side with
+a vss track after it. Every stub then crosses both tracks of each pair nearer the row, so neither half couples
+more to another pair. Within a pair the half nearer the row alternates from one channel to the next, which
+evens out the extra length of the stubs that reach the farther track. The risers are ordered in the same
+way, the shared nets first and then each pair side by side with a vss shield after it, which is tied to every
+vss track that it crosses. The summing nodes and the outputs carry the supply ripple as common mode, and
+unequal coupling would turn it differential (:doc:`supply_rejection`). In the extracted netlist the two
+halves of gp, outp, sp, inp and dsink_p differ by at most 4.7 fF in their capacitance to vss (sp and sn), and
+by less than 2 fF to any other net.
 
 Matching
 --------

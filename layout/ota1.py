@@ -19,7 +19,7 @@ MOS = {
     "load_n": ("pmos", 100, 2, 6, "sn", "pbias", "rload_n"),
     "trim_p": ("pmos", 66.66, 2, 4, "sp", "ploc", "rtrim_p"),
     "trim_n": ("pmos", 66.66, 2, 4, "sn", "ploc", "rtrim_n"),
-    "ref": ("pmos", 8, 0.5, 2, "pref", "pref", "vdd"),
+    "ref": ("pmos", 24, 0.5, 6, "pref", "pref", "vdd"),
     "ref_sink": ("nmos", 16, 8, 2, "pref", "nbias", "vss"),
     "sense_p": ("nmos", 4, 0.5, 2, "pmir", "gp", "ctail"),
     "sense_n": ("nmos", 4, 0.5, 2, "pmir", "gn", "ctail"),
@@ -28,8 +28,8 @@ MOS = {
     "ctail": ("nmos", 22, 8, 2, "ctail", "nbias", "vss"),
     "mir": ("pmos", 33.34, 2, 2, "pmir", "pmir", "rmir"),
     "diode": ("pmos", 33.34, 2, 2, "ploc", "ploc", "rdiode"),
-    "drv_p": ("pmos", 80, 0.8, 20, "outp", "gp", "vdd"),
-    "drv_n": ("pmos", 80, 0.8, 20, "outn", "gn", "vdd"),
+    "drv_p": ("pmos", 240, 0.8, 60, "outp", "gp", "vdd"),
+    "drv_n": ("pmos", 240, 0.8, 60, "outn", "gn", "vdd"),
     "scas_p": ("nmos", 80, 0.3, 20, "outp", "vcm", "dsink_p"),
     "scas_n": ("nmos", 80, 0.3, 20, "outn", "vcm", "dsink_n"),
     "sink_p": ("nmos", 40, 1, 20, "dsink_p", "cmfb", "vss"),
@@ -92,7 +92,7 @@ def interleave(first, second, count):
 
 # halves of one abba group, with other units between them
 LOADS = interleave("load_p", "load_n", 6)
-DRIVERS = interleave("drv_p", "drv_n", 20)
+DRIVERS = interleave("drv_p", "drv_n", 60)
 
 # rows from the bottom; "dummy" takes the size of its neighbour
 ROWS = [
@@ -109,7 +109,8 @@ ROWS = [
     ("pmos", ["dummy", *interleave("cas_p", "cas_n", 32), "dummy"]),
     ("pmos", ["dummy", "mir", "diode", *LOADS[:6], *interleave("trim_p", "trim_n", 4), *LOADS[6:], "diode", "mir",
               "dummy"]),
-    ("pmos", ["dummy", *DRIVERS[:20], "ref", "ref", *DRIVERS[20:], "dummy"]),
+    ("pmos", ["dummy", *DRIVERS[:30], "ref", "ref", "ref", *DRIVERS[30:60], "dummy"]),
+    ("pmos", ["dummy", *DRIVERS[60:90], "ref", "ref", "ref", *DRIVERS[90:], "dummy"]),
     ("res", ["rmir", "rload_p", "rtrim_p", "rtrim_n", "rload_n", "rdiode"]),
 ]
 
@@ -118,6 +119,7 @@ TRACK = 0.3
 PITCH = 0.8
 STUB = 0.26
 CHANNEL_GAP = 1.2
+FLIP = False
 
 L = {name: (number, datatype) for name, number, datatype in [
     ("activ", 1, 0), ("poly", 5, 0), ("cont", 6, 0), ("nwell", 31, 0), ("psd", 14, 0),
@@ -256,15 +258,19 @@ def cap_row(block, names, y, channels):
     return x - 2.5, top
 
 
-def track_order(nets):
-    # the halves get mirrored neighbours: shared nets nearest the row, then vss, the p nets, the n nets in
-    # reverse and vss again, so unequal coupling to vdd and its biases does not turn supply ripple differential
+def track_order(nets, flip=False):
+    # shared nets nearest the row, then each pair of halves side by side between vss shields. A stub then
+    # crosses both tracks of every pair nearer the row, so neither half couples more to the other pairs, and
+    # supply ripple on the common mode does not turn differential
     halves = [net for net in nets if net in MIRROR and MIRROR[net] in nets]
     if not halves:
         return list(nets)
     shared = [net for net in nets if net not in halves and net != "vss"]
-    first = [net for net in halves if net in MIRROR_FIRST]
-    return [*shared, "vss", *first, *(MIRROR[net] for net in reversed(first)), "vss"]
+    order = [*shared, "vss"]
+    for net in halves:
+        if net in MIRROR_FIRST:
+            order += [MIRROR[net], net, "vss"] if flip else [net, MIRROR[net], "vss"]
+    return order
 
 
 def channel(block, stubs, edge, direction, layer, far):
@@ -272,7 +278,11 @@ def channel(block, stubs, edge, direction, layer, far):
     for net, *_ in stubs:
         if net not in nets:
             nets.append(net)
-    order = track_order(nets)
+    # the half nearer the row alternates from channel to channel
+    global FLIP
+    order = track_order(nets, FLIP)
+    if any(net in MIRROR for net in nets):
+        FLIP = not FLIP
     step = PITCH if direction == "up" else -PITCH
     track_y = {}
     for index, net in enumerate(order):
@@ -297,6 +307,8 @@ def count_tracks(nets):
 
 
 def build(path):
+    global FLIP
+    FLIP = False
     block = Block()
     y = 0.0
     for kind, names in ROWS:
@@ -341,12 +353,22 @@ def build(path):
 
 
 def risers(block):
+    # the risers of each pair side by side and a vss shield after it, as in the channels
     used = {net for net, *_ in block.spans}
     shared = sorted((net for net in used if net not in MIRROR and net != "vss"),
                     key=lambda net: (net not in PORTS, PORTS.index(net) if net in PORTS else 0, net))
-    first = [net for net in MIRROR_FIRST if net in used]
-    nets = [*shared, "vss", *first, *(MIRROR[net] for net in reversed(first))]
-    block.riser_x = {net: -2.0 - PITCH * index for index, net in enumerate(nets)}
+    columns = [*shared, "vss"]
+    for net in MIRROR_FIRST:
+        if net in used:
+            columns += [net, MIRROR[net], None]
+    block.riser_x = {}
+    shields = []
+    for index, net in enumerate(columns):
+        x = -2.0 - PITCH * index
+        if net is None:
+            shields.append(x)
+        else:
+            block.riser_x[net] = x
     ends = {}
     for net, track_y, x, _ in block.spans:
         low, high, far = ends.get(net, (track_y, track_y, x))
@@ -357,11 +379,19 @@ def risers(block):
         tracks[key] = max(tracks.get(key, x), x)
     for (net, track_y), far in tracks.items():
         riser = block.riser_x[net]
-        block.box("m3", riser - 0.15, track_y - TRACK / 2, far + 0.15, track_y + TRACK / 2)
+        start = min([riser, *shields]) if net == "vss" else riser
+        block.box("m3", start - 0.15, track_y - TRACK / 2, far + 0.15, track_y + TRACK / 2)
         block.via("via3", riser, track_y)
+        if net == "vss":
+            for x in shields:
+                block.via("via3", x, track_y)
     for net, (low, high, _) in ends.items():
         riser = block.riser_x[net]
         block.box("m4", riser - 0.15, min(low, high - 0.8) - 0.15, riser + 0.15, high + 0.15)
+    bottom = min(low for low, _, _ in ends.values())
+    top = max(high for _, high, _ in ends.values())
+    for x in shields:
+        block.box("m4", x - 0.15, bottom - 0.15, x + 0.15, top + 0.15)
     block.ends = ends
 
 

@@ -81,14 +81,29 @@ def test_interleave_is_abba():
     assert ota1.interleave("a", "b", 4) == ["a", "b", "b", "a", "b", "a", "a", "b"]
 
 
-def test_tracks_of_the_two_halves_have_mirrored_neighbours():
+def test_tracks_of_the_two_halves_lie_side_by_side_between_shields():
     import ota1
     order = ota1.track_order(["vdd", "gp", "outp", "gn", "outn", "pref"])
-    assert order == ["vdd", "pref", "vss", "gp", "outp", "outn", "gn", "vss"]
-    for net in ("gp", "outp"):
-        place, mirror = order.index(net), order.index(ota1.MIRROR[net])
-        neighbours = {order[place - 1], order[place + 1]}
-        assert {ota1.MIRROR.get(name, name) for name in neighbours} == {order[mirror - 1], order[mirror + 1]}
+    assert order == ["vdd", "pref", "vss", "gp", "gn", "vss", "outp", "outn", "vss"]
+    assert ota1.track_order(["vdd", "gp", "outp", "gn", "outn", "pref"], flip=True) == \
+        ["vdd", "pref", "vss", "gn", "gp", "vss", "outn", "outp", "vss"]
+
+    # a stub of either half of outp/outn crosses both tracks of the gp/gn pair
+    for net in ("outp", "outn"):
+        assert {"gp", "gn"} <= set(order[:order.index(net)])
+
+
+def test_channels_alternate_the_nearer_half():
+    import ota1
+    block = ota1.Block()
+    ota1.FLIP = False
+    orders = []
+    for _ in range(2):
+        start = len(block.spans)
+        ota1.channel(block, [("gp", 1.0, 0.0), ("gn", 2.0, 0.0)], 0.0, "up", "m2", 3.0)
+        tracks = {net: y for net, y, _, _ in block.spans[start:] if net != "vss"}
+        orders.append(sorted(tracks, key=tracks.get))
+    assert orders == [["gp", "gn"], ["gn", "gp"]]
 
 
 def test_tracks_keep_their_order_unless_both_halves_are_there():
