@@ -49,22 +49,27 @@ ron: layout
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSINGS := x_slow_cold x_fast_hot_low x_slow_bcs x_fast_wcs
 CROSSING_BENCHES := ota1_ol ota2_ol ota1_loop ota2_loop settle noise psrr switch_ron comparator clockgen bias
+CROSSING_DINS := -0.5 0.5
+CROSSING_OUT ?= build/crossings
 JOBS ?= 4
 
-# every bench at every crossing, one ngspice thread each; a failed run is listed and fails the target
+# every bench at every crossing, and mod_dc at each input of the density and start-up rows, one ngspice
+# thread each. mod_dc goes first because its runs are the longest. a failed run is listed and fails the target
 crossings: layout
-	@mkdir -p build/crossings && rm -f build/crossings/failed.txt
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 -j 1 \
-	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1: FAILED" >> build/crossings/failed.txt'
-	@cat build/crossings/*.log | grep -v '^Not a sign-off' | sort > build/crossings/figures.txt
-	@cat build/crossings/figures.txt
-	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt; rm build/crossings/failed.txt; exit 1; fi
+	@mkdir -p $(CROSSING_OUT) && rm -f $(CROSSING_OUT)/failed.txt
+	@{ for din in $(CROSSING_DINS); do for corner in $(CROSSINGS); do echo mod_dc $$corner din=$$din; done; done; \
+	   for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done; } | \
+	  xargs -r -L 1 -P $(JOBS) sh -c 'run=$$0.$$1$${2:+.$$2}; signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 $${2:+--at $$2} \
+	    -j 1 --out $(CROSSING_OUT)/$$run > $(CROSSING_OUT)/$$run.log 2>&1 || echo "$$run: FAILED" >> $(CROSSING_OUT)/failed.txt'
+	@cat $(CROSSING_OUT)/*.log | grep -v '^Not a sign-off' | sort > $(CROSSING_OUT)/figures.txt
+	@cat $(CROSSING_OUT)/figures.txt
+	@if [ -s $(CROSSING_OUT)/failed.txt ]; then cat $(CROSSING_OUT)/failed.txt; rm $(CROSSING_OUT)/failed.txt; exit 1; fi
 
 REPORT ?= build/signoff/modulator/report.json
 RUN_NAME ?= make check
 RUNS ?= build/signoff/modulator build/datasheet/psrr_sweep
-# the psrr run folder of the worst mismatch sample, which the sweep runs again at other frequencies
+# the psrr run folder of the worst mismatch sample, which the sweep runs again at other frequencies and at
+# more held levels of x1
 PSRR_RUN ?= build/signoff/modulator/spec/psrr/ss_cold_sample_20
 TABLE_CONFIG ?= $(CONFIG)
 PLOT_PYTHON ?= build/venv/bin/python

@@ -296,27 +296,17 @@ def mismatch_header(text, seed):
     return text
 
 
-def ripple_windows(frequency):
-    """Whole periods of the ripple in the reference and supply windows of the psrr deck."""
-    windows = []
-    for window in (psrr.REFERENCE_WINDOW, psrr.SUPPLY_WINDOW):
-        periods = math.floor((window[1] - window[0]) * frequency)
-        windows.append((window[0], window[0] + periods / frequency))
-    return windows
-
-
 def supply_coupling(folder, header_text, netlist, clock):
-    """(Hvdd, Hsig) of integrator 1 at fs - 2 kHz for the mismatch sample with the largest Hvdd / Hsig."""
+    """(Hvdd, Hsig, seed, state) of integrator 1 at fs - 2 kHz, for the mismatch sample and the held state with
+    the largest Hvdd / Hsig. The psrr deck runs with its tones moved and each window stretched to whole periods."""
     frequency = clock - RIPPLE_OFFSET
     with open(os.path.join(BENCHES, "psrr.sp")) as stream:
         title, body = stream.read().split("\n", 1)
     body = re.sub(r"(?im)^\.param vdd=.*$", "", body, count=1)
-    body = replace_once(body, "fripple=1meg", f"fripple={frequency:.9g}")
-    # the reference tone is cancelled at tvdd by a second source, which needs whole periods between them
-    tref, tvdd = 4.25e-6, 7.25e-6
-    tvdd = tref + math.floor((tvdd - tref) * frequency) / frequency
-    body = replace_once(body, "tref=4.25u tvdd=7.25u", f"tref=4.25u tvdd={tvdd:.12g}")
-    reference_window, supply_window = ripple_windows(frequency)
+    try:
+        body = psrr.retimed(body, frequency)
+    except ValueError as error:
+        raise BadBlock(f"psrr deck: {error}") from None
     worst = None
     for seed in MISMATCH_SEEDS:
         work = os.path.join(folder, f"psrr_{seed}")
@@ -325,16 +315,11 @@ def supply_coupling(folder, header_text, netlist, clock):
         with open(header, "w") as stream:
             stream.write(mismatch_header(header_text, seed))
         held.ngspice(work, "psrr", "\n".join([title, f".include {header}", f".include {netlist}", body]))
-        table = waves.read_table(os.path.join(work, "psrr.txt"), ["v(x1p)", "v(x1n)", "v(vsupply)", "v(vrp_src)", "v(vrn_src)"])
-        time = table["time"]
-        output = table["v(x1p)"] - table["v(x1n)"]
-        reference = table["v(vrp_src)"] - table["v(vrn_src)"]
-        signal = psrr.tone(time, output, frequency, reference_window) / psrr.tone(time, reference, frequency, reference_window)
-        supply = psrr.tone(time, output, frequency, supply_window) / psrr.tone(time, table["v(vsupply)"], frequency, supply_window)
-        if not signal > 0:
-            raise BadBlock(f"psrr sample {seed}: no reference tone at the output")
-        if worst is None or supply / signal > worst[0] / worst[1]:
-            worst = (supply, signal, seed)
+        table = waves.read_table(os.path.join(work, "psrr.txt"), psrr.NAMES)
+        signal, states = psrr.rejection(table, frequency=frequency)
+        for found in states:
+            if worst is None or found.supply_gain / signal > worst[0] / worst[1]:
+                worst = (found.supply_gain, signal, seed, found.state.name)
     return worst
 
 
@@ -376,10 +361,10 @@ def measure(folder, notes=None, quiet=False):
     noise_rms = supply_to_x1 = supply_to_input = 0.0
     if not quiet:
         noise_rms, _ = sampled_noise(folder, header, netlist, nodesets)
-        supply_to_x1, signal, seed = supply_coupling(folder, header_text, netlist, clock)
+        supply_to_x1, signal, seed, state = supply_coupling(folder, header_text, netlist, clock)
         supply_to_input = supply_to_x1 / signal
         if notes is not None:
-            notes.update(psrr_seed=seed, psrr_signal_gain=signal)
+            notes.update(psrr_seed=seed, psrr_state=state, psrr_signal_gain=signal)
 
     return loop.Parameters(clock=clock, a1=a1, c2=c2, a2=a2, gain1=gain1, gain2=gain2, bandwidth1=bandwidth1, bandwidth1_p1=bandwidth1_p1,
                            bandwidth2=bandwidth2, slew1=slew1, slew2=slew2, swing1=swing1, swing2=swing2,

@@ -527,19 +527,59 @@ def psrr_sweep(folder):
     return lines[0][2:], points
 
 
-def plot_sweep(points, title, path):
+def psrr_levels(folder):
+    """(source line, {decision: [(held x1, PSRR in dB)]}) from the psrr_levels.txt that benches/psrr_sweep.py
+    wrote beside its sweep."""
+    path = os.path.join(folder, "psrr_levels.txt")
+    if not os.path.isfile(path):
+        raise BadInput(f"{path}: no such file")
+    with open(path) as stream:
+        lines = stream.read().splitlines()
+    header = ["state", "x1_v", "decision", "psrr_db"]
+    if len(lines) < 4 or not lines[0].startswith("# ") or lines[1].split()[:4] != header:
+        raise BadInput(f"{path}: not a table of psrr against held x1")
+    found = {}
+    for line in lines[2:]:
+        fields = line.split()
+        try:
+            level, decision, value = float(fields[1]), int(fields[2]), float(fields[3])
+        except (IndexError, ValueError):
+            raise BadInput(f"{path}: unparsed line {line!r}") from None
+        if decision not in (-1, 1) or not (math.isfinite(level) and math.isfinite(value)):
+            raise BadInput(f"{path}: unparsed line {line!r}")
+        found.setdefault(decision, []).append((level, value))
+    if set(found) != {-1, 1}:
+        raise BadInput(f"{path}: the table lacks one of the decisions")
+    return lines[0][2:], {decision: sorted(points) for decision, points in found.items()}
+
+
+def plot_sweep(points, levels, title, path):
     pyplot = pyplot_module()
-    figure, axis = pyplot.subplots(figsize=(6, 3.6))
-    axis.semilogx([frequency for frequency, _ in points], [value for _, value in points], "o-", markersize=3)
-    axis.axhline(40, color="red", linewidth=0.8)
-    axis.axvline(1e6, color="grey", linewidth=0.8)
-    axis.set_xlabel("ripple frequency (Hz)")
-    axis.set_ylabel("differential PSRR (dB)")
-    axis.set_title(title, fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
+    figure, (frequency_axis, level_axis) = pyplot.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+    frequency_axis.semilogx([frequency for frequency, _ in points], [value for _, value in points], "o-", markersize=3)
+    frequency_axis.axvline(1e6, color="grey", linewidth=0.8)
+    frequency_axis.set_xlabel("ripple frequency (Hz), worst held state")
+    frequency_axis.set_ylabel("differential PSRR (dB)")
+    for decision, found in sorted(levels.items(), reverse=True):
+        level_axis.plot([level for level, _ in found], [value for _, value in found], "o-", markersize=3,
+                        label=f"v = {decision:+d}")
+    level_axis.set_xlabel("held x1 (V, differential), 1 MHz")
+    level_axis.legend(fontsize=8)
+    for axis in (frequency_axis, level_axis):
+        axis.axhline(40, color="red", linewidth=0.8)
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
+
+
+def source_name(source):
+    """The corner and sample of a psrr run folder named in a sweep's source line."""
+    found = re.search(r"/psrr/(\w+?)(?:_sample_(\d+))?, bench", source)
+    if not found:
+        raise BadInput(f"no psrr run folder in {source!r}")
+    return f"{found[1]}, mismatch sample {found[2]}" if found[2] else f"{found[1]}, no mismatch"
 
 
 def plot_levels(levels, title, path):
@@ -571,17 +611,20 @@ def plots(arguments):
             spectra[where] = model_spectrum(run)
             sources["spectrum"] += [name]
         if os.path.isfile(os.path.join(folder, "psrr_sweep.txt")):
-            sweep = psrr_sweep(folder)
+            sweep = psrr_sweep(folder), psrr_levels(folder)
         found = density_points(folder)
         points += found
         sources["density"] += [name] if found else []
     if not loops and not points and not spectra and not sweep:
         raise BadInput(f"no ota1_loop, mod_dc, model or psrr sweep runs in {', '.join(arguments.folders)}")
     if sweep:
-        source, found = sweep
-        plot_sweep(found, "Integrator 1 held in p2, OTA1 extracted, one mismatch sample",
+        (source, found), (_, levels) = sweep
+        plot_sweep(found, levels, f"Integrator 1 held in p2, OTA1 extracted, {source_name(source)}",
                    os.path.join(arguments.out, "psrr_sweep.png"))
         print(f"psrr sweep of {source}: " + ", ".join(f"{frequency:.4g} Hz {value:.2f} dB" for frequency, value in found))
+        for decision, held in sorted(levels.items(), reverse=True):
+            print(f"psrr at 1 MHz with v = {decision:+d}: " + ", ".join(f"x1 {level:+.3f} V {value:.2f} dB"
+                                                                    for level, value in held))
     if spectra:
         title = "Model output spectrum, -6 dBFS near 1 kHz, Hann window, 2^16 points"
         plot_spectra(spectra, title, os.path.join(arguments.out, "spectrum.png"))

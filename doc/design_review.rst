@@ -181,6 +181,50 @@ points of the same schematics.
        the load share are recorded in :doc:`failures`; the one that saturated every cascode at all eight
        corners settled in 106.02 ns at ss_hot. A fix is a new OTA1 first stage.
      - bias.headroom_mv at the crossings (``make crossings``), ``signoff/pending`` item crossing_headroom
+   * - R18
+     - Supply rejection measured at the best state only: the psrr bench held x1 near zero, where the rail
+       couples least, and changed its decision inside the tail of p2. Held at -0.49 V the landed design read
+       40.03 dB at ss_cold without mismatch and 37.60 dB over 30 samples, and the model took its supply
+       coupling from the same best state.
+     - serious
+     - The bench holds integrator 1 at five states that the loop visits in one transient a sample (x1 near
+       zero with v = -1, +-0.41 V and +-0.49 V, each with the decision the loop has there), changes the
+       decision a quarter period into p1, fails a held level more than 30 mV off its target and prints the
+       worst state. The model's supply path takes the worst state and seed. OTA1's drivers are three times as
+       wide at the same current and its halves are routed with equal parasitics (:doc:`supply_rejection`).
+     - ota1_psrr (120 samples, OTA1 extracted), supply_spur, ``tests/test_psrr.py``,
+       ``tests/test_model_blocks.py``
+   * - R19
+     - Bias replicas at fast and hot: at ff and 85 C the nbias2 replica cascode and the reference cascode
+       leave saturation, OTA1's output common mode sits 20 to 60 mV below vcm at x_fast_hot_low and
+       x_fast_wcs, and the start-up row is never met there. Both common modes sit 32 to 44 mV high at
+       x_slow_bcs.
+     - serious
+     - Not mended. mod_dc runs at +-0.5 at the four crossings in ``make crossings``, and the crossings'
+       figures are in :doc:`crossings`. The cascodes of OTA1 now take the room above the wide drivers from
+       the static loads (a shorter resistor over the pcas replica). A fix of the replicas needs the new OTA1
+       first stage of S5.
+     - mod_dc and bias.headroom_mv at the crossings (``make crossings``), ``signoff/pending`` items
+       crossing_headroom and crossing_startup
+   * - R20
+     - The agreement figure cannot fail for errors that cost SNDR: density over 256 cycles moves in steps of
+       1/128, so a model with c2 halved (77.95 against 82.58 dB) or OTA1's beta GBW divided by 10 reads
+       density_diff 0 at every corner.
+     - moderate
+     - The agree bench also predicts x1 and x2 one cycle on from the transistors' states and decisions at
+       each of the 256 counted cycles with the model's own step function, and the project's row model_step
+       holds the rms error over the rms step, worse integrator, to 0.005. c2 halved reads 0.30 and the slower
+       OTA1 0.022 to 0.165 on the recorded tt states.
+     - model_step at every corner, ``tests/test_agree.py``
+   * - R21
+     - Settling margin at fast and hot: the settle bench's one step ended mid-range, while the output stage
+       loses room near the swing edge. With steps ending near +-0.44 V the landed OTA1 read 90.45 ns at
+       ss_hot and 91.85 ns at x_fast_hot_low.
+     - moderate
+     - The bench adds a step ending near +0.445 V with v = -1 and one near -0.44 V with v = +1, and prints
+       the worst of the three. With the wide drivers OTA1 settles in 77.88 ns or less at the sign-off corners
+       and 85.30 ns or less at the crossings (extracted).
+     - ota1_settle, settle at the crossings (``make crossings``), ``tests/test_settle.py``
    * - R22
      - Where a whole-modulator run spends its time: a 320-cycle run cost about 19 CPU-minutes, the kit's PSP
        model is evaluated at every Newton iteration (no bypass), and every looser setting stopped at a p1

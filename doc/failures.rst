@@ -652,3 +652,55 @@ window ended exactly at the stop time of the transient, and the table, written w
 before it. The deck now runs 0.1 us past the supply window. An earlier try ran the sample's deck outside the
 sign-off's environment, where ngspice found no model for the rppd resistors. The sweep now uses the start-up
 file that the sign-off run wrote beside its spec folder.
+
+Supply rejection lost over the swing
+------------------------------------
+The psrr bench held integrator 1 once, at x1 near zero, and its decision changed 5 ns after the clock edge,
+inside the tail of p2 at ss_cold. Held at the states that the loop visits, with the decision a quarter period
+into p1, the landed design read 40.03 dB at x1 = -0.49 V at ss_cold without mismatch and 37.60 dB worst over
+30 samples (sample 12), against the 40 dB row. The supply reaches the output as common mode, which neither
+common-mode loop of OTA1 holds at 1 MHz (both cross over at 1.5 to 1.7 MHz at ss_cold), and the output stage
+turns a part of it differential in proportion to x1. The drivers of OTA1 are now three times as wide at the
+same current, which raises their gm from 1.2 to 1.9 mS and halves the term. The mechanism, the operating
+points at each held state and the changes tried are in Supply rejection over the swing. Every figure of this
+note is from the psrr bench (``signoff sim signoff/modulator.toml psrr``, OTA1 extracted).
+
+Cascode headroom taken by the wide drivers
+------------------------------------------
+At the same current the wider drivers of OTA1 need about 65 mV less gate drive, so the first-stage outputs
+rose and OTA1's cascodes read -41.5 mV of headroom at ss_hot and -24.0 mV at tt (bias bench, schematic).
+Drivers 160 um wide read -16.6 mV at ss_hot with 1.2 dB less rejection. The room came from the static loads
+instead: the last resistor over the pcas replica was shortened, first to 20 um (OTA1's cascodes 7.5 mV at
+ss_hot), which left OTA1 settling in 115.82 ns at x_fast_wcs (settle bench, extracted), where its cascodes
+read -113.6 mV. At 12 um the cascodes read 30.3 mV at ss_hot, the settling at x_fast_wcs is 84.35 ns, and
+OTA2's static load keeps 2 mV above saturation at ss_hot (its own operating point in the bias bench). The
+bias cell now has the 12 um resistor.
+
+Unequal parasitics of the two halves of OTA1
+--------------------------------------------
+The first extraction with the wide drivers read 45.64 dB at x1 = -0.49 V and 50.52 dB at +0.49 V at ss_cold,
+and 55.3 dB against 63.2 dB at the two zero states, where the schematic reads the same figure at either sign.
+Every n track lay further from its row than its p twin, so the n stubs crossed the p tracks. The n half then
+had 8.7 fF more from gn to outn than from gp to outp, 7 fF more to vss, and 2.7 fF more between its input and
+its first-stage output. The summing nodes carry half of the supply ripple as common mode, and unequal
+capacitance there turns it differential. Each channel now takes the two halves of a pair side by side between
+vss shields, the half nearer the row alternates from channel to channel, and the risers are paired the same
+way with a vss shield after each pair. The largest difference left is 4.7 fF to vss on sp, and the worst
+state reads 46.66 dB at ss_cold (both extracted, ``layout/ota1.py`` and the psrr bench in its first form
+with six states). Mirroring the n risers to the right side of the block was tried first: their Metal3 then
+ran past the ends of the shorter rows, and outn had 53 fF more to vss than outp.
+
+A psrr sample stopped on the supply ramp
+----------------------------------------
+With the wide drivers, mismatch sample 4 at ss_cold stopped with "timestep too small" at 0.49 us, on the
+supply ramp, with trouble at node vdd. The same run went through with gear integration, with the ramp
+started 0.3 us later, and with trapezoidal integration at xmu = 0.4 or 0.45, and all four read within 0.05 dB
+of each other. The deck now sets xmu = 0.45, which damps the trapezoidal rule slightly and keeps its cost
+(77 s against 114 s for gear, the same machine and load).
+
+The planted short input pair no longer lowers the gain enough
+-------------------------------------------------------------
+The planted fault that draws OTA1's input pair at the kit's minimum length was caught by ota1_gain, at
+58.83 dB at ss_hot. With the wide drivers the faulted OTA1 reads 63.34 dB there and 66.30 to 71.78 dB at the
+other corners (ota1_ol, extracted), above the 60 dB row. Its phase margin at ff_cold falls to 56.70 deg
+(ota1_loop, extracted) against the 60 deg row, so the fault is now checked against ota1_pm.

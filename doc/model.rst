@@ -79,8 +79,9 @@ Parameters
        noise of integrator 1 (1 Hz to 10 kHz) times the OSR, so that the band holds what .noise gives
    * - supply coupling
      - Hvdd, Hsig
-     - ``psrr.sp`` with its tone at fs - 2 kHz (2.558 MHz), held in p2, with three mismatch samples (seeds 1, 2
-       and 3 of the kit's mismatch sections) and the sample of the largest Hvdd/Hsig kept
+     - ``psrr.sp`` with its tone at fs - 2 kHz (2.558 MHz), held in p2 at each of the bench's five states of
+       x1, with three mismatch samples (seeds 1, 2 and 3 of the kit's mismatch sections), and the state and
+       sample of the largest Hvdd/Hsig kept
 
 Every block simulation runs in the bench's own folder at its corner, and any that fails, or a parameter that
 cannot be read, stops the bench with no figure.

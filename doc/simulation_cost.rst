@@ -221,6 +221,15 @@ has none, so no decision starts at a p1 edge and neither deck needs the time-ste
 (4778 to 5117 time points for the settle run at tt, 2593 to 3122 for psrr at tt and reltol = 5e-4). Trapezoidal at reltol = 1e-3 stopped on the supply ramp at
 x_slow_bcs (0.49 us, node vdd); at 5e-4 the settle run went through at all eight corners.
 
+The psrr deck now holds integrator 1 at five states in one transient a sample (14.96 us, against 9.75 us
+for the single hold), with 0.5 us of settling and a 1 us window a state and the signal gain measured once.
+Side by side at ss_cold without mismatch, on the design before OTA1's drivers were widened and with other
+jobs on the machine, the single-hold deck took 32.2 CPU-seconds (mean of two runs) and the new one 63.8 s,
+1.98 times as long, with 27,044 against 13,033 Newton iterations (2.08 times) and 5,094 against 2,669 time
+points. Its 30 samples at ss_cold took 2,001 CPU-seconds. The deck sets xmu = 0.45, which damps the
+trapezoidal rule, after one mismatch sample stopped on the supply ramp (Design failures, A psrr sample
+stopped on the supply ramp).
+
 Without a guide, trapezoidal can still stop at a p1 edge. It did at ff_cold in the fault check, with OTA1's
 input pair planted at minimum length (4.05 us, 6.5 cycles after the first clock edge, 12 ns after a rising
 clock edge), and the bench gave no value (Design failures, A settle run stopped at a p1 edge). A settle run

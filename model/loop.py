@@ -80,6 +80,25 @@ def clip(value, swing):
     return min(max(value, -swing), swing)
 
 
+def step(parameters, x1, x2, v, u, ripple=0.0):
+    """The states one clock later, from the states x1 and x2 at a clock edge, the decision v taken there and the
+    input u of the cycle, which carries the cycle's noise and input-referred ripple. ripple is the rail's ripple
+    on OTA1's output while Cs2x samples it, in units of full scale."""
+    p = parameters
+    scale = p.reference
+    slew1, slew2 = p.slew1 / scale, p.slew2 / scale
+
+    # p1: OTA1 charges Cs2x to x1, plus the ripple that its output carries
+    seen = settle(x1, p.sample_time, p.bandwidth1_p1, slew1) + ripple
+
+    # p2: both integrators take their charge
+    step1 = p.a1 * (u - v)
+    step2 = p.c2 * seen - p.a2 * v
+    x1 = clip(leak(p.a1, p.gain1) * x1 + settle(step1, p.transfer_time, p.bandwidth1, slew1), p.swing1 / scale)
+    x2 = clip(leak(p.c2 + p.a2, p.gain2) * x2 + settle(step2, p.transfer_time, p.bandwidth2, slew2), p.swing2 / scale)
+    return x1, x2
+
+
 def run(parameters, inputs, x1=0.0, x2=0.0, seed=0, ripple=None):
     """Decisions (+1 or -1) for a sequence of inputs in units of full scale, with the states x1 and x2 that
     the comparator sees at each clock. ripple is (amplitude in V, frequency in Hz) on the rail."""
@@ -101,13 +120,6 @@ def run(parameters, inputs, x1=0.0, x2=0.0, seed=0, ripple=None):
         ripple_p1 = amplitude / scale * np.sin(2 * np.pi * frequency * (start + 0.5 / p.clock))
         ripple_p2 = amplitude / scale * np.sin(2 * np.pi * frequency * (start + 1 / p.clock))
 
-    leak1 = leak(p.a1, p.gain1)
-    leak2 = leak(p.c2 + p.a2, p.gain2)
-    swing1 = p.swing1 / scale
-    swing2 = p.swing2 / scale
-    slew1 = p.slew1 / scale
-    slew2 = p.slew2 / scale
-
     decisions = np.empty(count, dtype=int)
     states1 = np.empty(count)
     states2 = np.empty(count)
@@ -115,14 +127,7 @@ def run(parameters, inputs, x1=0.0, x2=0.0, seed=0, ripple=None):
         states1[k], states2[k] = x1, x2
         v = 1 if x2 >= 0 else -1
         decisions[k] = v
-
-        # p1: OTA1 charges Cs2x to x1, plus the ripple that its output carries
-        seen = settle(x1, p.sample_time, p.bandwidth1_p1, slew1) + p.supply_to_x1 * ripple_p1[k]
-
-        # p2: both integrators take their charge
-        step1 = p.a1 * (inputs[k] + noise[k] + p.supply_to_input * ripple_p2[k] - v)
-        step2 = p.c2 * seen - p.a2 * v
-        x1 = clip(leak1 * x1 + settle(step1, p.transfer_time, p.bandwidth1, slew1), swing1)
-        x2 = clip(leak2 * x2 + settle(step2, p.transfer_time, p.bandwidth2, slew2), swing2)
+        u = inputs[k] + noise[k] + p.supply_to_input * ripple_p2[k]
+        x1, x2 = step(p, x1, x2, v, u, p.supply_to_x1 * ripple_p1[k])
 
     return Result(decisions, states1, states2)

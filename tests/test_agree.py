@@ -1,7 +1,9 @@
 import dataclasses
+import math
 import os
 import re
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -9,7 +11,9 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 import agree  # noqa: E402
+import make_agree_case  # noqa: E402
 import waves  # noqa: E402
 from model import loop, modulator  # noqa: E402
 
@@ -55,6 +59,48 @@ def write_run(path, states, decisions, cycles=CYCLES + 1):
 
 def read(path):
     return agree.read_run(path, PERIOD, 0.6, VREFP, VREFN)
+
+
+def read_states(path):
+    return agree.read_states(path, PERIOD, 0.6, VREFP, VREFN)
+
+
+def row_limit(configuration, figure):
+    with open(os.path.join(ROOT, "signoff", configuration), "rb") as stream:
+        rows = [row for row in tomllib.load(stream)["spec"] if row["figure"] == figure]
+    assert len(rows) == 1
+    return rows[0]["max"]
+
+
+def step_limit():
+    return row_limit("modulator.toml", "agree.step_error")
+
+
+def density_diff(parameters, din, decisions, x1, x2):
+    model = agree.model_decisions(parameters, [din] * agree.COUNT, float(x1[0]), float(x2[0]))
+    return agree.agreement(decisions, model)[2]
+
+
+def recorded():
+    """din, the tt parameters and the tt run's decisions and states, from the case files."""
+    din, parameters = make_agree_case.read_parameters(os.path.join(CASES, "agree_tt_parameters.json"))
+    return (din, parameters, *make_agree_case.read_states(os.path.join(CASES, "agree_tt_states.txt")))
+
+
+def model_states(parameters, din=0.3, x1=0.05, x2=-0.02):
+    """Decisions of the counted cycles and the states before each and after the last, from the quiet model."""
+    result = loop.run(agree.quiet(parameters), [din] * (agree.COUNT + 1), x1, x2)
+    return result.decisions[:-1].astype(float), result.x1, result.x2
+
+
+def planted(parameters, din, decisions, errors1, errors2, x1=0.05, x2=-0.02):
+    """States that take the model's step plus the given error in every cycle."""
+    states1, states2 = [x1], [x2]
+    for k, v in enumerate(decisions):
+        first, second = loop.step(parameters, states1[-1], states2[-1], v, din)
+        states1.append(first + errors1[k])
+        states2.append(second + errors2[k])
+    return np.array(states1), np.array(states2)
 
 
 def test_states_and_decisions_of_the_counted_cycles(tmp_path):
@@ -242,4 +288,173 @@ def test_agree_measures_the_quiet_model_only(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv(name, value)
     agree.main()
     assert asked == [True]
-    assert "density_diff = 0.000000" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "density_diff = 0.000000" in printed
+    for name in ("step_error", "step_error_x1", "step_error_x2"):
+        assert f"\n{name} = 0.000000\n" in printed
+
+
+def test_the_states_of_every_counted_cycle_and_the_last_are_read(tmp_path):
+    states, decisions = ideal_run()
+    read_decisions, x1, x2 = read_states(write_run(tmp_path / "run.txt", states, decisions))
+    first = agree.FIRST
+    wanted = states[first:first + agree.COUNT + 1]
+    assert len(x1) == len(x2) == agree.COUNT + 1 == len(read_decisions) + 1
+    assert x1 == pytest.approx(wanted[:, 0], abs=1e-9) and x2 == pytest.approx(wanted[:, 1], abs=1e-9)
+    assert list(read_decisions) == list(decisions[first:first + agree.COUNT])
+
+
+def test_states_made_by_the_model_give_no_step_error(tmp_path):
+    din, parameters, _, _, _ = recorded()
+    decisions, x1, x2 = model_states(parameters, din)
+    assert agree.one_step(parameters, din, decisions, x1, x2) == (0.0, 0.0, 0.0)
+
+    # the ideal loop's states, through a table shaped like the bench's
+    states, decisions = ideal_run()
+    error1, error2, worse = agree.one_step(IDEAL, 0.3, *read_states(write_run(tmp_path / "run.txt", states, decisions)))
+    assert max(error1, error2, worse) < 1e-9
+
+
+def test_step_error_by_hand():
+    # u = 0: x1 steps -0.25 and +0.25 in the model but -0.24 and +0.26 in the states, so each step misses by
+    # 0.01 and x2, which follows from the states' own x1, is met exactly
+    found = agree.one_step(IDEAL, 0.0, [1, -1], [0.0, -0.24, 0.02], [0.0, -0.25, -0.12])
+    expected = 0.01 / math.sqrt((0.24 ** 2 + 0.26 ** 2) / 2)
+    assert found == pytest.approx((expected, 0.0, expected), abs=1e-12)
+
+
+def test_a_planted_step_error_gives_its_size():
+    din, parameters, decisions, _, _ = recorded()
+    signs = np.random.default_rng(3).choice([-1.0, 1.0], agree.COUNT)
+    x1, x2 = planted(parameters, din, decisions, 0.004 * signs, np.zeros(agree.COUNT))
+    error1, error2, worse = agree.one_step(parameters, din, decisions, x1, x2)
+    assert error1 == pytest.approx(0.004 / np.sqrt(np.mean(np.diff(x1) ** 2)), rel=1e-9)
+    assert error1 == pytest.approx(0.004 / 0.24, rel=0.1)
+    assert error2 == pytest.approx(0.0, abs=1e-12) and worse == error1
+
+
+@pytest.mark.parametrize("larger", ["x1", "x2"])
+def test_the_worse_integrator_is_the_figure(larger):
+    din, parameters, decisions, _, _ = recorded()
+    alternating = (-1.0) ** np.arange(agree.COUNT)
+    big, small = 0.01 * alternating, 0.002 * alternating
+    errors = (big, small) if larger == "x1" else (small, big)
+    error1, error2, worse = agree.one_step(parameters, din, decisions, *planted(parameters, din, decisions, *errors))
+    assert worse == max(error1, error2) == (error1 if larger == "x1" else error2)
+    assert min(error1, error2) < worse / 3
+
+
+def test_the_recorded_run_meets_the_row():
+    din, parameters, decisions, x1, x2 = recorded()
+    error1, error2, worse = agree.one_step(parameters, din, decisions, x1, x2)
+    assert (error1, error2, worse) == pytest.approx((0.000516, 0.001004, 0.001004), abs=2e-6)
+    assert worse <= step_limit()
+
+
+def test_c2_halved_fails_the_row():
+    din, parameters, decisions, x1, x2 = recorded()
+    halved = dataclasses.replace(parameters, c2=parameters.c2 / 2)
+    _, error2, worse = agree.one_step(halved, din, decisions, x1, x2)
+    assert worse == error2 > step_limit()
+    # the density row does not see it
+    assert density_diff(halved, din, decisions, x1, x2) <= row_limit("modulator.limits.toml", "agree.density_diff")
+
+
+def test_ota1_bandwidth_over_ten_fails_the_row():
+    din, parameters, decisions, x1, x2 = recorded()
+    slow = dataclasses.replace(parameters, bandwidth1=parameters.bandwidth1 / 10,
+                               bandwidth1_p1=parameters.bandwidth1_p1 / 10)
+    error1, _, worse = agree.one_step(slow, din, decisions, x1, x2)
+    assert worse == error1 > step_limit()
+    assert density_diff(slow, din, decisions, x1, x2) <= row_limit("modulator.limits.toml", "agree.density_diff")
+
+
+def test_a_swapped_decision_shows():
+    din, parameters, decisions, x1, x2 = recorded()
+    assert agree.one_step(parameters, din, -decisions, x1, x2)[2] > 1
+    made = model_states(parameters, din)
+    assert agree.one_step(parameters, din, -made[0], made[1], made[2])[2] > 1
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_decisions_one_cycle_off_the_states_show(shift):
+    din, parameters, decisions, x1, x2 = recorded()
+    if shift > 0:
+        found = agree.one_step(parameters, din, decisions[1:], x1[:-1], x2[:-1])
+    else:
+        found = agree.one_step(parameters, din, decisions[:-1], x1[1:], x2[1:])
+    assert found[2] > 1
+
+
+def test_the_prediction_takes_din():
+    din, parameters, decisions, x1, x2 = recorded()
+    assert agree.one_step(parameters, -din, decisions, x1, x2)[2] > 10 * step_limit()
+
+
+def test_noise_and_ripple_leave_the_prediction_alone():
+    din, parameters, decisions, x1, x2 = recorded()
+    noisy = dataclasses.replace(parameters, noise=0.05, supply_to_x1=0.5, supply_to_input=0.5)
+    assert agree.one_step(noisy, din, decisions, x1, x2) == agree.one_step(parameters, din, decisions, x1, x2)
+
+
+@pytest.mark.parametrize("change", ["short", "long", "nan", "zero", "flat"])
+def test_bad_states_fail(change):
+    din, parameters, decisions, x1, x2 = recorded()
+    x1, decisions = x1.copy(), decisions.copy()
+    if change == "short":
+        x1 = x1[:-1]
+    elif change == "long":
+        decisions = decisions[:-1]
+    elif change == "nan":
+        x1[100] = float("nan")
+    elif change == "zero":
+        decisions[10] = 0.0
+    elif change == "flat":
+        x1[:] = 0.1
+    with pytest.raises(agree.BadRun):
+        agree.one_step(parameters, din, decisions, x1, x2)
+
+
+def test_step_error_of_unequal_or_empty_inputs_fails():
+    with pytest.raises(agree.BadRun):
+        agree.step_error([0.0, 0.1, 0.2], [0.1])
+    with pytest.raises(agree.BadRun):
+        agree.step_error([0.0], [])
+    with pytest.raises(agree.BadRun):
+        agree.one_step(IDEAL, 0.3, [], [0.0], [0.0])
+
+
+def test_missing_or_garbled_run_fails_the_state_reading(tmp_path):
+    with pytest.raises(waves.BadWaveform):
+        read_states(str(tmp_path / "absent.txt"))
+    with pytest.raises(waves.BadWaveform):
+        read_states(os.path.join(CASES, "agree_garbled.txt"))
+
+
+def test_run_that_ends_before_the_last_state_fails(tmp_path):
+    states, decisions = ideal_run()
+    path = write_run(tmp_path / "run.txt", states, decisions)
+    # the last decision is read 0.75 of a period after its edge, and the last state 5 ns before the next edge
+    end = agree.START + (agree.FIRST + agree.COUNT - 0.1) * PERIOD
+    with open(path) as stream:
+        lines = stream.readlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) <= end]
+    with open(path, "w") as stream:
+        stream.writelines([lines[0], *kept, f"{end:.9e} " + kept[-1].split(" ", 1)[1]])
+    with pytest.raises(agree.BadRun):
+        read_states(path)
+
+
+def test_the_recorded_case_is_checked_when_read(tmp_path):
+    source = os.path.join(CASES, "agree_tt_states.txt")
+    with pytest.raises(OSError):
+        make_agree_case.read_states(str(tmp_path / "absent.txt"))
+    with open(source) as stream:
+        text = stream.read()
+    for broken in (text.replace("\n100 ", "\n100 x", 1), text.replace("\n101 ", "\n102 ", 1),
+                   text.rsplit("\n", 2)[0] + "\n", text.replace("cycle x1 x2 v", "cycle x1 x2", 1)):
+        path = tmp_path / "broken.txt"
+        path.write_text(broken)
+        with pytest.raises(make_agree_case.BadCase):
+            make_agree_case.read_states(str(path))
+    assert len(make_agree_case.read_states(source)[1]) == agree.COUNT + 1

@@ -6,7 +6,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
 import model_blocks  # noqa: E402
+import psrr  # noqa: E402
+import test_psrr  # noqa: E402
 
 HEADER = """* tt
 .lib /kit/models/cornerMOSlv.lib mos_tt
@@ -89,11 +92,55 @@ def test_header_without_a_section_fails(cut):
         model_blocks.mismatch_header(text, 2)
 
 
-def test_ripple_windows_hold_whole_periods():
-    frequency = 2.56e6 - 2e3
-    for start, stop in model_blocks.ripple_windows(frequency):
-        periods = (stop - start) * frequency
-        assert periods == pytest.approx(round(periods), abs=1e-6) and periods >= 4
+def fake_psrr_runs(monkeypatch, gains):
+    """Stands in for the psrr deck of each mismatch seed: waveforms whose states have the given supply gains
+    at fs - 2 kHz and a signal gain of 0.25. Returns the decks that were run."""
+    decks = []
+
+    def ngspice(work, name, text):
+        decks.append(text)
+        seed = int(os.path.basename(work).split("_")[-1])
+        test_psrr.write(os.path.join(work, "psrr.txt"), test_psrr.table(gains[seed], frequency=2.558e6))
+        return ""
+    monkeypatch.setattr(model_blocks.held, "ngspice", ngspice)
+    return decks
+
+
+def seed_gains(worst_seed, worst_state, value=3e-3):
+    gains = {seed: [1e-3 * (1 + 0.1 * index) for index in range(len(psrr.STATES))]
+             for seed in model_blocks.MISMATCH_SEEDS}
+    gains[worst_seed][worst_state] = value
+    return gains
+
+
+@pytest.mark.parametrize("seed, state", [(1, 0), (3, len(psrr.STATES) - 1), (2, 2)])
+def test_supply_coupling_takes_the_worst_state_of_the_worst_seed(monkeypatch, tmp_path, seed, state):
+    decks = fake_psrr_runs(monkeypatch, seed_gains(seed, state))
+    supply, signal, found_seed, found_state = model_blocks.supply_coupling(str(tmp_path), HEADER, "cells.spice", 2.56e6)
+    assert (found_seed, found_state) == (seed, psrr.STATES[state].name)
+    assert supply == pytest.approx(3e-3, rel=2e-3) and signal == pytest.approx(0.25, rel=1e-3)
+    assert len(decks) == len(model_blocks.MISMATCH_SEEDS)
+    # the tones at fs - 2 kHz, with whole periods in each window
+    assert all("fripple=2558000 " in text and ".param vdd=1.2" not in text for text in decks)
+    window, reference = psrr.timing(2.558e6)
+    assert round(window * 2.558e6, 9) == 3 and round(reference * 2.558e6, 9) == 5
+
+
+def test_supply_coupling_with_a_state_off_target_fails(monkeypatch, tmp_path):
+    def ngspice(work, name, text):
+        levels = [state.target for state in psrr.STATES]
+        levels[1] += 0.05
+        test_psrr.write(os.path.join(work, "psrr.txt"), test_psrr.table(levels=levels, frequency=2.558e6))
+        return ""
+    monkeypatch.setattr(model_blocks.held, "ngspice", ngspice)
+    with pytest.raises(model_blocks.waves.BadWaveform):
+        model_blocks.supply_coupling(str(tmp_path), HEADER, "cells.spice", 2.56e6)
+
+
+def test_supply_coupling_without_a_table_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_blocks.held, "ngspice", lambda work, name, text: "")
+    with pytest.raises(model_blocks.waves.BadWaveform):
+        model_blocks.supply_coupling(str(tmp_path), HEADER, "cells.spice", 2.56e6)
 
 
 def test_swing_deck_puts_a_source_in_every_summing_path():
@@ -205,7 +252,7 @@ def fake_blocks(monkeypatch, tmp_path):
     monkeypatch.setattr(model_blocks, "swings", block("swings", (0.8, 0.7)))
     monkeypatch.setattr(model_blocks, "slews", block("slews", (20e6, 15e6)))
     monkeypatch.setattr(model_blocks, "sampled_noise", block("sampled_noise", (40e-6, 1.6e-9)))
-    monkeypatch.setattr(model_blocks, "supply_coupling", block("supply_coupling", (2e-3, 0.25, 7)))
+    monkeypatch.setattr(model_blocks, "supply_coupling", block("supply_coupling", (2e-3, 0.25, 7, "m049")))
     return ran
 
 
@@ -219,7 +266,7 @@ def test_measure_takes_noise_and_supply_coupling(monkeypatch, tmp_path):
     assert found.noise == pytest.approx(40e-6)
     assert found.supply_to_x1 == pytest.approx(2e-3)
     assert found.supply_to_input == pytest.approx(8e-3)
-    assert notes["psrr_seed"] == 7 and notes["psrr_signal_gain"] == pytest.approx(0.25)
+    assert notes["psrr_seed"] == 7 and notes["psrr_state"] == "m049" and notes["psrr_signal_gain"] == pytest.approx(0.25)
     assert found.transfer_time == pytest.approx(180e-9) and found.sample_time == pytest.approx(170e-9)
 
 

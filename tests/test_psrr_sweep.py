@@ -1,102 +1,171 @@
 import math
 import os
+import re
 import sys
 
-import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+sys.path.insert(0, os.path.dirname(__file__))
+import datasheet  # noqa: E402
+import psrr  # noqa: E402
 import psrr_sweep  # noqa: E402
-
-DECK = """* psrr
-.param fripple=1meg tref=4.25u tvdd=7.25u aref=10m avdd=20m
-.control
-tran 2n 9.75u 0 10n uic
-.endc
-"""
+from test_psrr import table  # noqa: E402
 
 
-def test_timing_at_1mhz_keeps_the_bench_supply_window():
-    tvdd, reference, supply, stop = psrr_sweep.timing(1e6)
-    assert tvdd == pytest.approx(7.25e-6)
-    assert reference == pytest.approx((5.25e-6, 7.25e-6))
-    assert supply == pytest.approx((7.75e-6, 9.75e-6))
-    assert stop == pytest.approx(9.75e-6)
+def deck():
+    with open(os.path.join(ROOT, "benches", "psrr.sp")) as stream:
+        return stream.read()
 
 
-@pytest.mark.parametrize("frequency", psrr_sweep.FREQUENCIES)
-def test_windows_hold_whole_periods(frequency):
-    tvdd, reference, supply, _ = psrr_sweep.timing(frequency)
-    for start, stop in (reference, supply, (psrr_sweep.TREF, tvdd)):
-        periods = (stop - start) * frequency
-        assert periods == pytest.approx(round(periods), abs=1e-6) and round(periods) >= 2
-    assert reference[1] - reference[0] >= 2e-6 - 1e-12
-    assert reference[0] >= psrr_sweep.TREF + psrr_sweep.SETTLE - 1e-12
+# held levels for the rejection against x1
+
+def test_level_targets_take_the_loop_decision_at_the_peaks():
+    targets = psrr_sweep.level_targets()
+    assert len(targets) == 18 and len({name for name, _, _ in targets}) == 18
+    for _, level, decision in targets:
+        assert not (level > 0.35 and decision > 0) and not (level < -0.35 and decision < 0)
+    assert sorted(decision for _, level, decision in targets if level == 0) == [-1, 1]
+    # the largest levels come first and the sign alternates between them
+    assert [level for _, level, _ in targets[:4]] == [-0.49, 0.49, -0.41, 0.41]
 
 
-def test_deck_moves_the_tone_and_the_run():
-    text = psrr_sweep.deck(DECK, 100e3)
-    assert "fripple=100000 " in text and "tvdd=3.425e-05 " in text
-    assert "tran 2n 5.485e-05 0 1e-08 uic" in text
-    assert "1meg" not in text
-    # 50 points a period at 10 MHz
-    assert "0 2e-09 uic" in psrr_sweep.deck(DECK, 10e6)
+def test_level_names():
+    assert psrr_sweep.level_name(-0.41, 1) == "m041_vpos"
+    assert psrr_sweep.level_name(0.3, -1) == "p030_vneg"
+    assert psrr_sweep.level_name(0.0, -1) == "p000_vneg"
 
 
-@pytest.mark.parametrize("broken", [DECK.replace("fripple=1meg", "fripple=2meg"),
-                                    DECK.replace("tran 2n 9.75u 0 10n uic", "tran 2n 9u 0 10n uic"),
-                                    DECK + "tran 2n 9.75u 0 10n uic\n"])
-def test_deck_without_its_lines_fails(broken):
+def test_moves_of_a_known_step():
+    found = psrr_sweep.moves(0.0, 0.0, "a", 0.15, -1)
+    single = [state for state, _, _ in found if len(state.decisions) == 1]
+    assert len(single) == 1 and single[0].input == pytest.approx(0.0)
+    # +0.15 with v = +1 last needs a cycle of v = -1 first
+    assert all(len(state.decisions) > 1 for state, _, _ in psrr_sweep.moves(0.0, 0.0, "b", 0.15, 1))
+
+
+def test_plan_lands_every_level_within_the_swing():
+    targets = psrr_sweep.level_targets()
+    states = psrr_sweep.plan(targets)
+    assert [(state.name, state.target, state.decision) for state in states] == targets
+    x1 = x2 = 0.0
+    for v in psrr_sweep.LEAD:
+        x1, x2 = psrr.step(x1, x2, v, 0.0)
+    for state in states:
+        assert abs(state.input) <= 0.6 and state.decisions[-1] == state.decision
+        for v in state.decisions:
+            x1, x2 = psrr.step(x1, x2, v, state.input)
+            assert abs(x2) <= psrr_sweep.SWING + 1e-9
+        assert x1 == pytest.approx(state.target, abs=1e-5)
+
+
+def test_plan_without_a_move_fails():
     with pytest.raises(psrr_sweep.BadSweep):
-        psrr_sweep.deck(broken, 1e6)
+        psrr_sweep.plan([("far", -0.49, 1), ("back", 0.49, -1)], swing=0.2)
+
+
+# the bench's own figures
+
+def post(values, worst=40.0):
+    lines = ["signal_gain = 0.25"]
+    for state in psrr.STATES:
+        lines += [f"x1_{state.name}_v = {state.target:.4f}", f"psrr_x1_{state.name}_db = {values[state.name]:.4f}"]
+    return "\n".join(lines + ["supply_gain = 0.0025", f"psrr_db = {worst:.4f}"]) + "\n"
+
+
+def test_printed_figures_of_the_bench(tmp_path):
+    values = {state.name: 40.0 + index for index, state in enumerate(psrr.STATES)}
+    (tmp_path / "post.log").write_text(post(values))
+    worst, states = psrr_sweep.printed(str(tmp_path))
+    assert worst == 40.0 and states == values
+
+
+@pytest.mark.parametrize("cut", [None, "psrr_db = ", "psrr_x1_m049_db", "garble"])
+def test_printed_figures_missing_or_garbled_fail(tmp_path, cut):
+    values = {state.name: 45.0 for state in psrr.STATES}
+    text = post(values)
+    if cut == "garble":
+        text = text.replace("psrr_db = 40.0000", "psrr_db = 4o.0")
+    elif cut:
+        text = "\n".join(line for line in text.split("\n") if not line.startswith(cut))
+    if cut is not None:
+        (tmp_path / "post.log").write_text(text)
+    with pytest.raises((psrr_sweep.BadSweep, ValueError)):
+        psrr_sweep.printed(str(tmp_path))
+
+
+# the sweep and the level run, on known waveforms
+
+GAINS = [2e-3, 1e-4, 5e-4, 1e-3, 8e-4] + [6e-4] * 20
+
+
+def fake_simulate(monkeypatch, states_of):
+    def simulate(work, text, start_files):
+        states = states_of(text)
+        frequency = 1e6 if "fripple=1meg " in text else float(re.search(r"fripple=(\S+) ", text)[1])
+        lead = psrr_sweep.LEAD if states is not psrr.STATES else psrr.LEAD
+        return table(GAINS[:len(states)], states=states, frequency=frequency, lead=lead)
+    monkeypatch.setattr(psrr_sweep, "simulate", simulate)
+
+
+def bench_figures():
+    return {state.name: 20 * math.log10(0.25 / gain) for state, gain in zip(psrr.STATES, GAINS)}
+
+
+def test_sweep_of_known_waveforms(monkeypatch, tmp_path):
+    fake_simulate(monkeypatch, lambda text: psrr.STATES)
+    rows = psrr_sweep.sweep(deck(), "start", str(tmp_path), (40.0, bench_figures()))
+    assert [row[0] for row in rows] == list(psrr_sweep.FREQUENCIES)
+    for row in rows:
+        assert row[1] == pytest.approx(20 * math.log10(125), abs=0.03) and row[4] == psrr.STATES[0].name
+        assert row[5:] == pytest.approx(list(bench_figures().values()), abs=0.03)
+
+
+def test_sweep_that_disagrees_with_the_bench_fails(monkeypatch, tmp_path):
+    fake_simulate(monkeypatch, lambda text: psrr.STATES)
+    figures = bench_figures()
+    figures[psrr.STATES[2].name] += 0.5
+    with pytest.raises(psrr_sweep.BadSweep):
+        psrr_sweep.sweep(deck(), "start", str(tmp_path), (40.0, figures))
+
+
+def test_level_run_of_known_waveforms(monkeypatch, tmp_path):
+    states = psrr_sweep.plan(psrr_sweep.level_targets())
+    fake_simulate(monkeypatch, lambda text: states)
+    rows = psrr_sweep.levels(deck(), "start", str(tmp_path), states)
+    assert [row[0] for row in rows] == [state.name for state in states]
+    for row, state, gain in zip(rows, states, GAINS):
+        assert row[1] == pytest.approx(state.target, abs=2e-4) and row[2] == state.decision
+        assert row[3] == pytest.approx(20 * math.log10(0.25 / gain), abs=0.03)
+
+
+def test_level_deck_holds_its_own_schedule():
+    states = psrr_sweep.plan(psrr_sweep.level_targets())
+    text = psrr.with_states(deck(), states, lead=psrr_sweep.LEAD)
+    assert text.count(".param hold") == len(states) and f"end{len(states)}" in text
+    assert psrr.with_states(text, psrr.STATES) == deck()
+
+
+def signoff_deck(text):
+    """The deck as a sign-off run writes it: no comments, and each continuation joined to its line."""
+    lines = [line for line in text.split("\n") if not line.startswith("*")]
+    return re.sub(r"\n\+", "  ", "\n".join(lines))
+
+
+def test_sweep_moves_the_deck_of_a_signoff_run():
+    text = signoff_deck(deck())
+    states = psrr_sweep.plan(psrr_sweep.level_targets())
+    moved = psrr.with_states(text, states, lead=psrr_sweep.LEAD)
+    assert moved.count(".param hold") == len(states) and "hold schedule" not in moved
+    assert psrr.tran(states, lead=psrr_sweep.LEAD) in moved
+    assert "fripple=2558000 " in psrr.retimed(text, 2.558e6)
 
 
 def test_bench_deck_has_the_lines_that_the_sweep_moves():
-    with open(os.path.join(ROOT, "benches", "psrr.sp")) as stream:
-        text = psrr_sweep.deck(stream.read(), 2e6)
-    assert "fripple=2000000 " in text
-    assert "\ntran 2n 9.35e-06 0 1e-08 uic\n" in text and "tvdd=6.75e-06 " in text
-
-
-def table(frequency, signal_gain, supply_gain):
-    tvdd, reference, supply, stop = psrr_sweep.timing(frequency)
-    time = np.linspace(0, stop, 200001)
-    tone = np.sin(2 * np.pi * frequency * time)
-    on_reference = (time >= psrr_sweep.TREF) & (time < tvdd)
-    on_supply = time >= tvdd
-    reference_wave = 0.01 * tone * on_reference
-    supply_wave = 1.2 + 0.02 * tone * on_supply
-    output = signal_gain * reference_wave + supply_gain * 0.02 * tone * on_supply
-    return {"time": time, "v(x1p)": output / 2, "v(x1n)": -output / 2, "v(vsupply)": supply_wave,
-            "v(vrp_src)": 0.9 + reference_wave / 2, "v(vrn_src)": 0.3 - reference_wave / 2}
-
-
-def test_rejection_of_known_gains():
-    value, signal, supply = psrr_sweep.rejection(table(1e6, 0.25, 0.01), 1e6)
-    assert signal == pytest.approx(0.25, rel=1e-3) and supply == pytest.approx(0.01, rel=1e-3)
-    assert value == pytest.approx(20 * math.log10(25), abs=0.02)
-    assert psrr_sweep.rejection(table(1e6, 0.01, 0.25), 1e6)[0] == pytest.approx(-20 * math.log10(25), abs=0.02)
-
-
-def test_rejection_with_no_supply_tone_fails():
-    data = table(1e6, 0.25, 0.01)
-    data["v(vsupply)"] = np.full_like(data["time"], 1.2)
-    with pytest.raises(psrr_sweep.BadSweep):
-        psrr_sweep.rejection(data, 1e6)
-
-
-@pytest.mark.parametrize("text", [None, "psrr_db = \n", "psrr_db = 47.5\npsrr_db = 48.0\n", "psrr_db = abc\n"])
-def test_printed_psrr_missing_or_garbled_fails(tmp_path, text):
-    if text is not None:
-        (tmp_path / "post.log").write_text(text)
-    with pytest.raises((psrr_sweep.BadSweep, ValueError)):
-        psrr_sweep.printed_psrr(str(tmp_path))
-
-
-def test_printed_psrr_reads_the_figure(tmp_path):
-    (tmp_path / "post.log").write_text("signal_gain = 0.25\npsrr_db = 47.5012\n")
-    assert psrr_sweep.printed_psrr(str(tmp_path)) == 47.5012
+    text = psrr.retimed(deck(), 2e6)
+    assert "fripple=2000000 " in text and " window=1e-06 " in text and " reference=1.5e-06\n" in text
 
 
 def test_run_folder_without_a_deck_fails(tmp_path):
@@ -114,3 +183,37 @@ def test_start_file_folder_lies_beside_spec(tmp_path):
     assert psrr_sweep.start_file_folder(str(run)) == str(tmp_path / "modulator" / "spice")
     with pytest.raises(psrr_sweep.BadSweep):
         psrr_sweep.start_file_folder(str(tmp_path))
+
+
+def test_written_tables_read_back_in_the_datasheet(tmp_path):
+    source = "/runs/modulator/spec/psrr/ss_cold_sample_20, bench psrr_db 40"
+    psrr_sweep.write_table(str(tmp_path / "psrr_sweep.txt"), source,
+                           "frequency_hz psrr_db signal_gain supply_gain state",
+                           [(1e5, 52.5, 0.25, 6e-4, "m049"), (1e6, 40.0, 0.25, 2.5e-3, "m049")])
+    psrr_sweep.write_table(str(tmp_path / "psrr_levels.txt"), source,
+                           "state x1_v decision psrr_db signal_gain supply_gain",
+                           [("m049_vpos", -0.4917, 1, 40.0, 0.25, 2.5e-3), ("p000_vpos", 0.0012, 1, 53.0, 0.25, 5.6e-4),
+                            ("p049_vneg", 0.4878, -1, 44.0, 0.25, 1.6e-3)])
+    assert datasheet.psrr_sweep(str(tmp_path))[1] == [(1e5, 52.5), (1e6, 40.0)]
+    found, levels = datasheet.psrr_levels(str(tmp_path))
+    assert found == source
+    assert levels == {1: [(-0.4917, 40.0), (0.0012, 53.0)], -1: [(0.4878, 44.0)]}
+    assert datasheet.source_name(found) == "ss_cold, mismatch sample 20"
+    assert datasheet.source_name("/runs/spec/psrr/tt, bench psrr_db 52") == "tt, no mismatch"
+
+
+@pytest.mark.parametrize("text", [None, "", "# run\nstate x1_v decision psrr_db\n",
+                                  "# run\nstate x1_v decision psrr_db\na -0.49 1 40\nb 0.49 2 44\n",
+                                  "# run\nstate x1_v decision psrr_db\na -0.49 1 40\nb 0.49 1 4x\n",
+                                  "# run\nstate x1_v decision psrr_db\na -0.49 1 40\nb 0.49 1 44\n",
+                                  "state x1_v decision psrr_db\na -0.49 1 40\nb 0.49 -1 44\nc 0 1 50\n"])
+def test_levels_missing_or_garbled_fail(tmp_path, text):
+    if text is not None:
+        (tmp_path / "psrr_levels.txt").write_text(text)
+    with pytest.raises(datasheet.BadInput):
+        datasheet.psrr_levels(str(tmp_path))
+
+
+def test_source_without_a_psrr_run_fails():
+    with pytest.raises(datasheet.BadInput):
+        datasheet.source_name("/runs/noise/tt, bench psrr_db 40")

@@ -85,7 +85,7 @@ with OTA1 extracted, and "M" a figure of the Python model.
 | sinc3 flow: detailed route violations | 0 | 0 | routed block | met |
 
 The sign-off planted its three faults in copies of the project and each made its row fail:
-`tests/faults/input_pair_minimum_length.patch` (OTA1's input pair at the kit's minimum length) fails ota1_gain,
+`tests/faults/input_pair_minimum_length.patch` (OTA1's input pair at the kit's minimum length) fails ota1_pm,
 `tests/faults/sampling_capacitor_unit.patch` (sc1's sampling capacitors at sc2's smaller unit) fails the
 model's sndr row, and `tests/faults/integrator_too_narrow.patch` (the decimator's third integrator a bit
 short) fails sinc3_bench.
