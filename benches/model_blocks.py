@@ -316,7 +316,9 @@ def supply_coupling(folder, header_text, netlist, clock):
             stream.write(mismatch_header(header_text, seed))
         held.ngspice(work, "psrr", "\n".join([title, f".include {header}", f".include {netlist}", body]))
         table = waves.read_table(os.path.join(work, "psrr.txt"), psrr.NAMES)
-        signal, states = psrr.rejection(table, frequency=frequency)
+        # a state off its target still gives the coupling where x1 is held, so the model of a circuit whose
+        # coefficients moved (a planted fault among them) keeps its figures
+        signal, states = psrr.rejection(table, frequency=frequency, tolerance=math.inf)
         for found in states:
             if worst is None or found.supply_gain / signal > worst[0] / worst[1]:
                 worst = (found.supply_gain, signal, seed, found.state.name)

@@ -1,5 +1,7 @@
 * trapezoidal at reltol 5e-4 runs through only with the time-step guide below. without it every setting
 * looser than gear at 3e-4 stopped with "timestep too small" at a phase edge
+* the long run also sets xmu below one half, which damps the trapezoidal rule. with OTA1's wide drivers two
+* long runs stopped without it, on the supply ramp at ff_cold and at 3.58 us at ss_cold
 .option method=trap reltol=5e-4 abstol=1e-10 vntol=1e-5
 
 * supply, ramped from zero
@@ -85,5 +87,5 @@ let fall_ns = (p1_fall - edge - period / 2) * 1e9
 echo guide: p1 rises $&rise_ns ns after the rising clock edge and falls $&fall_ns ns after the falling one
 delete all
 destroy all
-option method=trap reltol=5e-4
+option method=trap reltol=5e-4 xmu=0.45
 .endc

@@ -195,11 +195,14 @@ return ratio peaks near 1 kHz and falls below it.
 .. image:: psrr_sweep.png
    :width: 70 %
 
-Differential PSRR of integrator 1 held in p2 against the ripple frequency, for the worst of the 120 mismatch
-samples at 1 MHz (ss_cold, sample 20, 47.83 dB), with OTA1 extracted. ``benches/psrr_sweep.py`` runs that
-sample's deck again with the tone moved and its windows stretched to whole periods, and its 1 MHz point
-(47.83 dB) equals the bench's. The rejection falls from 53.3 dB at 100 kHz to 40.4 dB at fs - 2 kHz (2.558
-MHz) and 31.5 dB at 10 MHz. The specification's row is held at 1 MHz only.
+Differential PSRR of integrator 1 held in p2, for the worst of the 120 mismatch samples at 1 MHz (ss_cold,
+sample 20, 43.76 dB at x1 = -0.49 V with v = +1), with OTA1 extracted. ``benches/psrr_sweep.py`` runs that
+sample's deck again. On the left the worst held state is swept in frequency with its windows stretched to
+whole periods, and its 1 MHz point equals the bench's. The rejection falls from 47.7 dB at 100 kHz to
+36.6 dB at fs - 2 kHz (2.558 MHz) and 28.0 dB at 10 MHz. On the right the sample is held at 1 MHz in one run of 18 holds,
+with v = +1 from -0.49 to +0.3 V and v = -1 from -0.3 to +0.49 V in steps of about 0.1 V. Rejection is
+lowest at the swing's negative end (44.49 dB at -0.492 V in this run, reached after more cycles than in the
+bench) and highest between zero and +0.2 V. The specification's row is held at 1 MHz only.
 
 .. image:: spectrum.png
    :width: 70 %

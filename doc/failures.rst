@@ -704,3 +704,20 @@ The planted fault that draws OTA1's input pair at the kit's minimum length was c
 58.83 dB at ss_hot. With the wide drivers the faulted OTA1 reads 63.34 dB there and 66.30 to 71.78 dB at the
 other corners (ota1_ol, extracted), above the 60 dB row. Its phase margin at ff_cold falls to 56.70 deg
 (ota1_loop, extracted) against the 60 deg row, so the fault is now checked against ota1_pm.
+
+Whole-modulator runs stopped with the wide drivers
+--------------------------------------------------
+The first CI run after OTA1's drivers were widened (``.ci/run`` on a clean clone of commit 4dd5dfc) stopped
+two of its fifteen whole-modulator transients with "timestep too small" at node vdd: mod_dc at ff_cold,
+din = +0.5, at 0.46 us on the supply ramp, and agree at ss_cold at 3.58 us. The other thirteen ran through,
+and every other row of that run was met. The long run of ``benches/modulator_dc.inc`` now sets xmu = 0.45,
+as the psrr deck does, which damps the trapezoidal rule. Both stopped runs were run again with it; the
+results are in the next paragraph.
+
+The planted sampling-capacitor fault read as an error
+-----------------------------------------------------
+In the same run the planted fault that gives sc1 the sampling capacitors of sc2 was not counted as caught:
+the model bench's supply coupling held x1 at -0.2046 V for the state meant at -0.41 V, because the faulted
+a1 is smaller, and the check of the held level stopped the bench, so sndr had no value instead of a failing
+one. The model's supply coupling now takes each state where x1 is held, and only the psrr bench fails a
+state that misses its target.

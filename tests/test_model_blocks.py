@@ -126,15 +126,15 @@ def test_supply_coupling_takes_the_worst_state_of_the_worst_seed(monkeypatch, tm
     assert round(window * 2.558e6, 9) == 3 and round(reference * 2.558e6, 9) == 5
 
 
-def test_supply_coupling_with_a_state_off_target_fails(monkeypatch, tmp_path):
+def test_supply_coupling_takes_a_state_off_target_where_it_is_held(monkeypatch, tmp_path):
     def ngspice(work, name, text):
         levels = [state.target for state in psrr.STATES]
-        levels[1] += 0.05
+        levels[1] += 0.2
         test_psrr.write(os.path.join(work, "psrr.txt"), test_psrr.table(levels=levels, frequency=2.558e6))
         return ""
     monkeypatch.setattr(model_blocks.held, "ngspice", ngspice)
-    with pytest.raises(model_blocks.waves.BadWaveform):
-        model_blocks.supply_coupling(str(tmp_path), HEADER, "cells.spice", 2.56e6)
+    supply, signal, _, _ = model_blocks.supply_coupling(str(tmp_path), HEADER, "cells.spice", 2.56e6)
+    assert supply > 0 and signal > 0
 
 
 def test_supply_coupling_without_a_table_fails(monkeypatch, tmp_path):

@@ -47,36 +47,41 @@ R = 128, 22-bit unsigned words at 20 kHz); `doc/decimator.rst` gives its ports, 
 OTA1 is drawn (`layout/ota1.py`) and every modulator bench that contains it simulates its extracted netlist
 (capacitance only), and the other blocks are schematics with wire-load estimates. The figures are the worst
 over the locked corners (tt, ss at 1.08 V and -40 C or 85 C, ff at 1.32 V and -40 C), from one run of
-`.ci/run` (which runs `make check`) on a clean clone of commit ee2f781, with an empty HOME, which ended
-SIGNOFF PASS for both configurations; the commits after it change documents and a deck's comment only. The rows and their limits are the specification's. "E" marks a figure
-with OTA1 extracted, and "M" a figure of the Python model.
+`.ci/run` (which runs `make check`) on a clean clone of commit 4dd5dfc, with an empty HOME. That run ended
+SIGNOFF FAIL: two of its fifteen whole-modulator transients stopped with "timestep too small" (mod_dc at
+ff_cold, din = +0.5, and agree at ss_cold), and the planted sampling-capacitor fault gave the model bench an
+error in place of a failing sndr. The commits after it set xmu = 0.45 in the whole-modulator decks and let the
+model's supply coupling take a state where it is held (Design failures, the last two notes); no full run of
+`.ci/run` was made on them. The rows and their limits are the specification's, except model_step, which is
+the project's own. "E" marks a figure with OTA1 extracted, and "M" a figure of the Python model.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| OTA1 differential PSRR at 1 MHz, worst of 30 mismatch samples | at least 40 dB | 47.83 dB | ss_cold, sample 20 | met, E, all 120 samples measured |
-| OTA1 phase margin, worst unity crossing of both phases | at least 60 deg | 79.30 deg | ff_cold, p1 | met, E |
-| OTA1 step settling to 0.1 % | at most 100 ns | 83.61 ns | ss_cold | met, E |
-| OTA1 DC gain | at least 60 dB | 66.25 dB | ss_hot | met, E |
-| OTA2 DC gain | at least 60 dB | 65.75 dB | ss_hot | met |
-| OTA1 common-mode loop margin (CMFB and local loop) | at least 45 deg | 64.14 deg | ff_cold, local loop, p1 | met, E |
-| OTA2 phase margin | at least 45 deg | 93.07 deg | ff_cold, p2 | met |
-| OTA2 common-mode loop margin | at least 45 deg | 58.28 deg | ff_cold, local loop, p1 | met |
-| density error at +-0.5 of full scale, 256 cycles | at most 0.04 | 0 | every corner, both signs | met, E |
+| OTA1 differential PSRR at 1 MHz, worst of five held states of x1 and 30 mismatch samples | at least 40 dB | 43.76 dB | ss_cold, sample 20, x1 = -0.49 V | met, E, all 120 samples measured |
+| OTA1 phase margin, worst unity crossing of both phases | at least 60 deg | 65.74 deg | ff_cold, p1 | met, E |
+| OTA1 step settling to 0.1 %, worst of three steps (mid-range and near both swing edges) | at most 100 ns | 78.15 ns | ss_cold | met, E |
+| OTA1 DC gain | at least 60 dB | 70.65 dB | ss_hot | met, E |
+| OTA2 DC gain | at least 60 dB | 65.61 dB | ss_hot | met |
+| OTA1 common-mode loop margin (CMFB and local loop) | at least 45 deg | 66.03 deg | ff_cold, local loop, p1 | met, E |
+| OTA2 phase margin | at least 45 deg | 93.21 deg | ff_cold, p2 | met |
+| OTA2 common-mode loop margin | at least 45 deg | 58.02 deg | ff_cold, local loop, p1 | met |
+| density error at +-0.5 of full scale, 256 cycles | at most 0.04 | 0 | 7 of 8 runs; ff_cold, din = +0.5 stopped | no value at ff_cold +0.5, E |
 | density error at -0.75, 0 and +0.75, tt | at most 0.04 | 0 | tt | met, E |
-| start-up | at most 20 us | 5.978 us | ss_cold, din = +0.5 | met, E |
-| power at tt | at most 0.6 mW | 0.4525 mW | tt, din = +0.5 | met, E |
-| in-band noise, an estimate from .noise (stretch) | at most 15 uV | 10.39 uV | ss_hot | met (stretch), E |
+| start-up | at most 20 us | 6.368 us | ss_cold, din = +0.5 (7 of 8 runs) | no value at ff_cold +0.5, E |
+| power at tt | at most 0.6 mW | 0.4682 mW | tt, din = +0.5 | met, E |
+| in-band noise, an estimate from .noise (stretch) | at most 15 uV | 10.44 uV | ss_hot | met (stretch), E |
 | comparator decides +-1 mV after full scale of the other sign | all four decisions | all four | every corner | met |
 | comparator delay, clock to q, 1 mV decisions | at most 20 ns | 1.899 ns | ss_cold | met |
 | clock generator non-overlap gap, every edge | at least 2 ns | 3.046 ns | ff_cold | met |
 | clock generator phase order, every edge | every edge | every edge | every corner | met |
 | clock generator supply current with its switch loads, tt | at most 40 uA | 6.235 uA | tt | met |
-| bias supply current with the bench current, tt | at most 50 uA | 24.58 uA | tt | met |
+| bias supply current with the bench current, tt | at most 50 uA | 24.66 uA | tt | met |
 | cascode headroom (Vds - Vdsat) of the bias cell and both OTAs, held in p1 | at least 0 mV | 5.39 mV | ss_hot, bias reference cascode | met, E |
 | vcmi, held in p1 (stretch) | 0.68 to 0.72 V | 0.69986 V | tt | met (stretch), E |
-| SNDR at -6 dBFS and 1 kHz, 10 kHz band | at least 80 dB | 82.58 dB | tt | met, M with parameters from E |
-| model against transistors, density at +0.3 of full scale over cycles 24 to 279 | at most 0.02 | 0 | every corner | met, M and E |
-| supply spur from 20 mV at fs - 2 kHz (stretch) | at most -80 dBFS | -72.35 dBFS | ss_cold | missed (stretch), M with parameters from E |
+| SNDR at -6 dBFS and 1 kHz, 10 kHz band | at least 80 dB | 82.57 dB | ff_cold | met, M with parameters from E |
+| model against transistors, density at +0.3 of full scale over cycles 24 to 279 | at most 0.02 | 0 | tt, ss_hot, ff_cold; ss_cold stopped | no value at ss_cold, M and E |
+| model against transistors, one-step error of x1 and x2 over the same cycles (the project's own) | at most 0.005 | 0.00206 | ss_hot; ss_cold stopped | no value at ss_cold, M and E |
+| supply spur from 20 mV at fs - 2 kHz, worst held state (stretch) | at most -80 dBFS | -66.88 dBFS | ss_cold | missed (stretch), M with parameters from E |
 | sinc3 self-checking bench, failed comparisons | 0 | 0 | RTL | met |
 | sinc3 reset test, unknown outputs | 0 | 0 | RTL | met |
 | sinc3 flow: setup slack, slow library, 5 % derate | at least 0 | 381.86 ns | slow | met |
@@ -84,7 +89,8 @@ with OTA1 extracted, and "M" a figure of the Python model.
 | sinc3 flow: derate in the timing | at least 5 % | 5 % | both | met |
 | sinc3 flow: detailed route violations | 0 | 0 | routed block | met |
 
-The sign-off planted its three faults in copies of the project and each made its row fail:
+The sign-off plants three faults in copies of the project, each to make its row fail. In the run above the
+first and the third were caught and the second gave an error (see above):
 `tests/faults/input_pair_minimum_length.patch` (OTA1's input pair at the kit's minimum length) fails ota1_pm,
 `tests/faults/sampling_capacitor_unit.patch` (sc1's sampling capacitors at sc2's smaller unit) fails the
 model's sndr row, and `tests/faults/integrator_too_narrow.patch` (the decimator's third integrator a bit
