@@ -124,7 +124,8 @@ points of the same schematics.
        transient from the supply ramp with the real clock up to the integrating phase, held there, with a
        1 MHz tone on the rail. The retry ladder was removed, and the held-phase benches start their operating
        point from a transient with gmin and source stepping switched off.
-     - ota1_psrr, all 120 samples, OTA1 extracted: 47.50 dB worst (ss_cold, sample 20, ``make check``)
+     - ota1_psrr, all 120 samples at five held states, OTA1 extracted: 43.76 dB worst (ss_cold, sample 20,
+       ``.ci/run`` on commit 4dd5dfc)
    * - R13
      - Noise leaves no SNDR margin: 17.7 uV at ss_hot beside 11.5 uV of quantisation noise against the
        21.2 uV that 80 dB allows at -6 dBFS.
