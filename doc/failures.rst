@@ -711,8 +711,9 @@ The first CI run after OTA1's drivers were widened (``.ci/run`` on a clean clone
 two of its fifteen whole-modulator transients with "timestep too small" at node vdd: mod_dc at ff_cold,
 din = +0.5, at 0.46 us on the supply ramp, and agree at ss_cold at 3.58 us. The other thirteen ran through,
 and every other row of that run was met. The long run of ``benches/modulator_dc.inc`` now sets xmu = 0.45,
-as the psrr deck does, which damps the trapezoidal rule. Both stopped runs were run again with it; the
-results are in the next paragraph.
+as the psrr deck does, which damps the trapezoidal rule. With it mod_dc at ff_cold, din = +0.5, runs
+through, with density error 0, start-up 3.243 us and 0.5237 mW (``signoff sim signoff/modulator.toml mod_dc
+--corner ff_cold --at din=0.5``). The other thirteen whole-modulator runs were not run again with it.
 
 The planted sampling-capacitor fault read as an error
 -----------------------------------------------------
@@ -720,4 +721,5 @@ In the same run the planted fault that gives sc1 the sampling capacitors of sc2 
 the model bench's supply coupling held x1 at -0.2046 V for the state meant at -0.41 V, because the faulted
 a1 is smaller, and the check of the held level stopped the bench, so sndr had no value instead of a failing
 one. The model's supply coupling now takes each state where x1 is held, and only the psrr bench fails a
-state that misses its target.
+state that misses its target. The faulted model bench then reads sndr 77.49 dB at tt against the 80 dB row
+(one ``signoff sim`` run of the model bench at tt on a patched copy).
