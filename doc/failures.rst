@@ -713,7 +713,8 @@ din = +0.5, at 0.46 us on the supply ramp, and agree at ss_cold at 3.58 us. The 
 and every other row of that run was met. The long run of ``benches/modulator_dc.inc`` now sets xmu = 0.45,
 as the psrr deck does, which damps the trapezoidal rule. With it mod_dc at ff_cold, din = +0.5, runs
 through, with density error 0, start-up 3.243 us and 0.5237 mW (``signoff sim signoff/modulator.toml mod_dc
---corner ff_cold --at din=0.5``). The other thirteen whole-modulator runs were not run again with it.
+--corner ff_cold --at din=0.5``), and agree at ss_cold runs through with density_diff 0 and step_error
+0.001116. The other thirteen whole-modulator runs were not run again with it.
 
 The planted sampling-capacitor fault read as an error
 -----------------------------------------------------
